@@ -1,32 +1,43 @@
-PYTHON ?= python3
 CONFIG := signoff/trilevel_tx.toml
 BENCH ?= chain
 CORNER ?= tt
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all build test unit signoff chain sim clean
+.PHONY: all setup build test unit signoff chain sim figures clean
 
 all: build
 
-build: build/sequencer.vvp benches/env_stream.spice
+setup: $(VENV)/ready
+
+$(VENV)/ready: tools/setup.sh
+	tools/setup.sh
+
+build: setup build/sequencer.vvp benches/env_stream.spice
 
 build/sequencer.vvp: rtl/sequencer.sv benches/sequencer_power_on.sv
 	mkdir -p build
 	iverilog -g2012 -s sequencer_power_on -o $@ $^
 
-benches/env_stream.spice: trilevel_tx/stream.py
+benches/env_stream.spice: trilevel_tx/stream.py | setup
 	$(PYTHON) -m trilevel_tx.stream $@
 
 test: unit signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
 	signoff run $(CONFIG)
 
+# runs write into build/; `make figures` copies the datasheet's plots into doc/
 chain: build
 	signoff sim $(CONFIG) chain --corner $(CORNER)
-	$(PYTHON) -m trilevel_tx.plots chain build/signoff/trilevel_tx.sim.chain/spec/chain/$(CORNER)/chain.txt doc/chain_output.png
+	$(PYTHON) -m trilevel_tx.plots chain build/signoff/trilevel_tx.sim.chain/spec/chain/$(CORNER)/chain.txt build/chain_output.png
+
+figures: build/chain_output.png
+	cp build/chain_output.png doc/chain_output.png
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
