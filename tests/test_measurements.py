@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from trilevel_tx import compression, dctest, phasor, power, settling, spectrum, timing, waveform
+from trilevel_tx import compression, dctest, phasor, post, power, settling, spectrum, timing, waveform
 
 CARRIER = 2.6e9
 PERIOD = 1 / CARRIER
@@ -241,3 +241,35 @@ def test_gap_of_slow_static_steps():
     assert timing.gaps(time, first, second, 0.5).min() == pytest.approx(20e-9, abs=0.1e-9)
     early = numpy.interp(time, [0, 5e-9, 5.05e-9, 60e-9], [0, 0, 1, 1])
     assert timing.gaps(time, first, early, 0.5).min() == pytest.approx(-5e-9, abs=0.1e-9)
+
+
+# phase level and duty
+
+def test_phase_level_and_duty_of_a_known_pulse_train():
+    time, first, _ = pair(40e-12)
+    peak = 1.5 + 0.1 * numpy.floor(time / 384.6e-12)
+    supply = numpy.full_like(time, 2.0)
+    # the first whole pulse after 1 ns is the fourth, peaking at 1.8 V
+    assert post.phase_high_fraction(time, peak * first, supply, 1e-9, level=0.75) == pytest.approx(1.8 / 2.0, abs=0.01)
+    # the trapezoid is above half its peak for period / 2 - gap, less a little where the peak steps up
+    assert post.phase_duty(time, first, 1e-9, level=0.5, period=384.6e-12) == pytest.approx(0.5 - 40 / 384.6, abs=0.005)
+
+
+def test_phase_duty_takes_the_shortest_pulse_in_both_orders():
+    time = numpy.arange(0, 2e-9, 1e-12)
+    short = ((time > 0.5e-9) & (time < 0.6e-9)).astype(float)
+    long = ((time > 1.0e-9) & (time < 1.3e-9)).astype(float)
+    assert post.phase_duty(time, short + long, 0.1e-9, level=0.5, period=1e-9) == pytest.approx(0.1, abs=0.003)
+    late = ((time > 1.5e-9) & (time < 1.6e-9)).astype(float)
+    early = ((time > 0.3e-9) & (time < 0.6e-9)).astype(float)
+    assert post.phase_duty(time, early + late, 0.1e-9, level=0.5, period=1e-9) == pytest.approx(0.1, abs=0.003)
+
+
+def test_phase_duty_needs_a_whole_pulse():
+    time = numpy.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        post.phase_duty(time, (time > 0.5e-9).astype(float), 0.1e-9)
+    with pytest.raises(ValueError):
+        post.phase_high_fraction(time, numpy.zeros_like(time), numpy.ones_like(time), 0.1e-9)
+    with pytest.raises(ValueError):
+        post.phase_duty(time, numpy.ones(10), 0.1e-9)

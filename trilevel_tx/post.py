@@ -40,10 +40,40 @@ def iq_gap_ps(data, start, phases=PHASES):
     return 1e12 * min(timing.gaps(data["time"], data[one], data[other], SWITCH_ON, start).min() for one, other in pairs)
 
 
-def lo_buffer(name, start):
+def pulses(time, value, level, start):
+    """Each pulse above level that begins after start, as (rise, fall) crossing times."""
+    rises = timing.crossings(time, value, level, True)
+    falls = timing.crossings(time, value, level, False)
+    found = []
+    for rise in rises[rises >= start]:
+        after = falls[falls > rise]
+        if len(after):
+            found.append((rise, after[0]))
+    if not found:
+        raise ValueError(f"no whole pulse above {level} V after {start} s")
+    return found
+
+
+def phase_high_fraction(time, value, supply, start, level=SWITCH_ON):
+    """The lowest peak of the pulses after start, as a fraction of the mean supply over them."""
+    time, value, supply = (numpy.asarray(array, float) for array in (time, value, supply))
+    found = pulses(time, value, level, start)
+    peaks = [value[(time >= rise) & (time <= fall)].max() for rise, fall in found]
+    return min(peaks) / supply[time >= found[0][0]].mean()
+
+
+def phase_duty(time, value, start, level=SWITCH_ON, period=1 / CARRIER):
+    """The shortest time above level of the pulses after start, as a fraction of the period."""
+    return min(fall - rise for rise, fall in pulses(time, value, level, start)) / period
+
+
+def lo_buffer(name, start, rf=True):
     phases = ["v(ph_ip)", "v(ph_in)", "v(ph_qp)", "v(ph_qn)"]
-    data = waveform.read(folder() / f"{name}.txt", ["time", *phases])
+    data = waveform.read(folder() / f"{name}.txt", ["time", *phases, *(["v(vdd)"] if rf else [])])
     say("iq_gap_ps", iq_gap_ps(data, start, phases))
+    if rf:
+        say("phase_high_fraction", min(phase_high_fraction(data["time"], data[phase], data["v(vdd)"], start) for phase in phases))
+        say("phase_duty", min(phase_duty(data["time"], data[phase], start) for phase in phases))
 
 
 def chain():
@@ -124,7 +154,7 @@ def compress():
 
 def main():
     benches = {"chain": chain, "compression": compress, "lo_buffer_tb": lambda: lo_buffer("lo_buffer_tb", 3.5e-9),
-               "lo_buffer_test_tb": lambda: lo_buffer("lo_buffer_test_tb", 1e-9), "leakage": leakage, "sideband": sideband, "settling": settle, "startup": startup}
+               "lo_buffer_test_tb": lambda: lo_buffer("lo_buffer_test_tb", 1e-9, rf=False), "leakage": leakage, "sideband": sideband, "settling": settle, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m trilevel_tx.post {{{','.join(benches)}}}")
     benches[sys.argv[1]]()

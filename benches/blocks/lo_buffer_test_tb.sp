@@ -3,12 +3,13 @@ lo buffer in test mode under the sequencer
 .include ../../cells/lo_buffer.spice
 .include ../../cells/sequencer_cosim.spice
 
-* supplies
+* supply and decoupling
 vsupply supply 0 {vdd}
 rfeed supply feed 0.5
 lfeed feed vdd 1n
-xdecap1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ stands in for the domain's own decoupling
-xdecap2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecouple vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
+xdamp vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=20
+xdampcap damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
 vground vss 0 0
 
 * lo bursts and tester pulses
