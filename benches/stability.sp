@@ -36,16 +36,20 @@ xdivider_n up_n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .control
 set num_threads=1
-foreach loop 1_p 1_n 2_p 2_n 3_p 3_n 4_p 4_n 5_p 5_n
-  alter v.xdut.vprobe$loop acmag = 1
+* ngspice reads $loop$vprobe as one variable name, so the suffixes are variables of their own
+set vprobe = .vprobe
+set iprobe = .iprobe
+set return = .return
+foreach loop 1_p 1_n 2_p 2_n 3_p 3_n 4_p 4_n 5_p 5_n 6_p 6_n
+  alter v.xdut.xstage$loop$vprobe acmag = 1
   ac dec 40 1meg 100g
-  let ratio = -v(xdut.return$loop) / v(xdut.gate$loop)
+  let ratio = -v(xdut.xstage$loop$return) / v(xdut.gate$loop)
   set voltage_plot = $curplot
-  alter v.xdut.vprobe$loop acmag = 0
-  alter i.xdut.iprobe$loop acmag = 1
+  alter v.xdut.xstage$loop$vprobe acmag = 0
+  alter i.xdut.xstage$loop$iprobe acmag = 1
   ac dec 40 1meg 100g
-  alter i.xdut.iprobe$loop acmag = 0
-  let current = i(v.xdut.vprobe$loop)
+  alter i.xdut.xstage$loop$iprobe acmag = 0
+  let current = i(v.xdut.xstage$loop$vprobe)
   let tv = {$voltage_plot}.ratio
   let ti = -current / (1 + current)
   let loop_gain = (tv * ti - 1) / (tv + ti + 2)
