@@ -4,11 +4,13 @@ d2s with its upmixer, trim_bias, test_tap and driver
 .include ../../cells/test_tap.spice
 .include ../../cells/driver.spice
 
-* supplies
+* supply through the package, with the rf domain's decoupling
 vsupply supply 0 {vdda}
-rsupply supply supply_wire 0.5
-lsupply supply_wire vdda 1n
-xdecouple vdda vssa sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=4
+rfeed supply feed 0.5
+lfeed feed vdda 1n
+xdecouple vdda vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
+xdamp vdda damp vssa sky130_fd_pr__res_high_po w=5.73 l=0.5 m=20
+xdampcap damp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
 vground vssa 0 0
 
 * lo, 40 ps edges from the limiter's output impedance
@@ -22,12 +24,16 @@ rlo_n lo_n_source lo_n 10
 venv env_source 0 dc 0 ac 1 pwl(0 0 8n 0 8.1n 0.25 16n 0.25 16.1n 0.5)
 renv env_source env 50
 
-* trim code, rf mode
+* trim code from 50 ohm, rf mode
 .param code3=1 code2=0 code1=0 code0=0
-vtrim3 trim3 0 {code3 * vdda}
-vtrim2 trim2 0 {code2 * vdda}
-vtrim1 trim1 0 {code1 * vdda}
-vtrim0 trim0 0 {code0 * vdda}
+vtrim3 trim3_source 0 {code3 * vdda}
+vtrim2 trim2_source 0 {code2 * vdda}
+vtrim1 trim1_source 0 {code1 * vdda}
+vtrim0 trim0_source 0 {code0 * vdda}
+rtrim3 trim3_source trim3 50
+rtrim2 trim2_source trim2 50
+rtrim1 trim1_source trim1 50
+rtrim0 trim0_source trim0 50
 vtest test_en 0 0
 
 * chain
