@@ -19,9 +19,9 @@ vtest test_en 0 0
 * control
 .control
 set num_threads=1
-save v(rf_out) i(vsupply) i(vsupplya) v(supply) v(supplya) v(env_source) v(xdut.ph_ip) v(xdut.ph_in) v(xdut.ph_qp) v(xdut.ph_qn)
+save v(rf_out) i(vsupply) i(vsupplya) v(supply) v(supplya) v(env_source) v(xdut.ph_ip) v(xdut.ph_in) v(xdut.ph_qp) v(xdut.ph_qn) v(vdda) v(xdut.xdriver.drain) v(xdut.xdriver.cascode) v(xdut.xdriver.gate)
 tran 2p 62n 0 4p
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt v(rf_out) i(vsupply) i(vsupplya) v(supply) v(supplya) v(env_source) v(xdut.ph_ip) v(xdut.ph_in) v(xdut.ph_qp) v(xdut.ph_qn)
+wrdata chain.txt v(rf_out) i(vsupply) i(vsupplya) v(supply) v(supplya) v(env_source) v(xdut.ph_ip) v(xdut.ph_in) v(xdut.ph_qp) v(xdut.ph_qn) v(vdda) v(xdut.xdriver.drain) v(xdut.xdriver.cascode) v(xdut.xdriver.gate)
 .endc

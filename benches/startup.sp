@@ -1,4 +1,4 @@
-trilevel_tx startup: both supplies ramped from zero with no operating point, inputs running, 250 ns for the bias references
+trilevel_tx startup: both supplies ramped from zero with no operating point, inputs running, full level by 50 ns
 
 * cells
 .include ../cells/trilevel_tx.spice
@@ -27,7 +27,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out) v(xdut.lo_p) v(xdut.lo_n)
-tran 4p 250n 0 8p uic
+tran 4p 50n 0 8p uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(rf_out) v(xdut.lo_p) v(xdut.lo_n)

@@ -2,30 +2,53 @@
 
 * constant-gm reference
 xreference bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98  $ 1/64 of the main device at its current density, so its gm tracks 1/r
-xwide_a mirror bias degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98  $ four units, k = 4
-xwide_b mirror bias degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
-xwide_c mirror bias degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
-xwide_d mirror bias degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
+vprobe_reference bias bias_wide 0  $ loop probe, 0 V and 0 A in operation
+iprobe_reference vssa bias_wide 0
+xwide_a mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98  $ four units, k = 4
+xwide_b mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
+xwide_c mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
+xwide_d mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
 xdegenerate degenerate vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1.56  $ about 0.59 kohm, 0.21 mA a branch and 13.5 mA in the stage at tt, inside the power budget
 xpdiode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide, so the k branch keeps vds at ss_cold
 xpfeed bias mirror vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcbias bias vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF; more slows the loop's start
 
-* start-up
+* reference start-up
 xwake_load wake vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, about 10 uA once started
 xwake_sense wake bias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns the kick off once bias passes threshold
-xkick mirror wake vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ strong, so the 3.2 pF bias decoupling charges soon after the ramp
+xkick mirror wake vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output leg
+* Take the gate feed from a leg of its own, so charging the coil return never loads the reference loop, which
+* stalled for 20 ns near its start point when it carried that load.
+xpout bias_out mirror vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ a copy of the reference branch
+xnout bias_out bias_out vssa vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98  $ a copy of the reference device; at half width it sat 17 mV high, and the stage drew 1.3 mA more
+
+* output leg boost while the timer runs
+xpboost_switch boost_p boost_p_gate vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xpboost bias_out mirror boost_p vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ four times the leg, about 1 mA into the gate feed
+xnboost bias_out bias_out boost_n vssa sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ the boost's density with its switch's drop, so bias_out holds its level
+xnboost_switch boost_n boost_n_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* start-up timer
+* Open the pfet switch one inverter before the nfet switch: the other order dumped the boost current into the
+* plain leg and kicked bias_out 0.3 V high at ss_hot.
+xtimer_charge vdda timer vssa sky130_fd_pr__res_high_po w=0.35 l=36  $ 33 kohm into 1 pF, boost ends near 25 ns at tt and 35 ns at ss_hot
+xtimer_cap timer vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xstarting starting timer vdda vssa driver_inverter
+xboost_p_gate boost_p_gate starting vdda vssa driver_inverter
+xboost_n_gate boost_n_gate boost_p_gate vdda vssa driver_inverter
 
 * gate feed
-xcbias bias vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xriso bias coil_return vssa sky130_fd_pr__res_high_po w=0.35 l=13  $ 14 kohm against the reference's few kilohms, so dc-test steps at the d2s output barely reach the bias
-xcreturn coil_return vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, the coil's ac ground; 60 ns with the isolation resistor
-lgate coil_return gate_coil 5.8n  $ resonates cgs near 2.6 GHz, so the d2s sees about 450 ohm instead of a series-resonant 45 ohm
+xriso bias_out coil_return vssa sky130_fd_pr__res_high_po w=1 l=1.55  $ 0.5 kohm, 2.6 GHz at the coil return stays 30 dB below the gate
+xcreturn coil_return vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, the coil's ac ground
+lgate coil_return gate_coil 5.8n  $ resonates near 2.1 GHz with cgs and the input capacitor, so the d2s sees about 470 ohm at 2.6 GHz
 rgate gate_coil gate 11.8  $ q 8 at 2.6 GHz
-xcin in gate sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF, small so a d2s step moves the gate and coil return by only 12%
+xcin in gate sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF
 
 * stage
 xmain cascode gate vssa vssa sky130_fd_pr__nfet_01v8 w=300 l=0.3 ad=87 as=87 pd=600.58 ps=600.58  $ 14 mA at gm/id about 5, l=0.3 so it and the reference follow square law alike
-xcascode drain vdda cascode vssa sky130_fd_pr__nfet_01v8 w=224 l=0.15 ad=65 as=65 pd=448.58 ps=448.58
+xcascode drain vdda cascode vssa sky130_fd_pr__nfet_01v8 w=336 l=0.15 ad=97.4 as=97.4 pd=672.58 ps=672.58  $ wide, so its vgs at the current peak leaves the main device out of triode: op1db 3.7 dBm at ss_hot against 2.9 at 224 um
 
 * load
 lfeed vdda feed_loss 3n  $ large reactance, so the feed coil's own loss (q 8, about 390 ohm in parallel) takes little of the drain power
@@ -34,4 +57,9 @@ xctank drain vssa sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ with the cascode drain
 lseries drain series_loss 3.5n  $ steps 50 ohm up to about 70 ohm, so the drain swings 1.35 times the load; passband 1.7 to 3.4 GHz
 rseries series_loss series 7.15
 xcblock series rf_out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends
+
+.subckt driver_inverter out in vdda vssa
+xn out in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static timer logic, minimum width
+xp out in vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

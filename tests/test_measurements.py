@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from trilevel_tx import compression, dctest, phasor, post, power, settling, spectrum, timing, waveform
+from trilevel_tx import compression, dctest, phasor, post, power, settling, spectrum, stress, timing, waveform
 
 CARRIER = 2.6e9
 PERIOD = 1 / CARRIER
@@ -273,3 +273,64 @@ def test_phase_duty_needs_a_whole_pulse():
         post.phase_high_fraction(time, numpy.zeros_like(time), numpy.ones_like(time), 0.1e-9)
     with pytest.raises(ValueError):
         post.phase_duty(time, numpy.ones(10), 0.1e-9)
+
+
+# device voltage
+
+def test_device_voltage_takes_the_larger_of_vds_and_vgd():
+    time = numpy.linspace(0, PERIOD, 200)
+    drain = 1.8 + 0.6 * numpy.sin(2 * numpy.pi * CARRIER * time)
+    source = numpy.full_like(time, 0.5)
+    gate = numpy.full_like(time, 1.8)
+    assert stress.largest_device_voltage([(drain, gate, source)]) == pytest.approx(1.9, abs=1e-3)
+    # a gate far below a swinging drain: |Vgd| wins
+    low_gate = numpy.full_like(time, -0.6)
+    assert stress.largest_device_voltage([(drain, low_gate, source)]) == pytest.approx(3.0, abs=1e-3)
+
+
+def test_device_voltage_picks_the_worst_device_in_either_order():
+    quiet = (numpy.full(5, 1.0), numpy.full(5, 1.0), numpy.zeros(5))
+    loud = (numpy.full(5, 2.1), numpy.full(5, 1.8), numpy.zeros(5))
+    assert stress.largest_device_voltage([quiet, loud]) == pytest.approx(2.1)
+    assert stress.largest_device_voltage([loud, quiet]) == pytest.approx(2.1)
+
+
+def test_device_voltage_refuses_missing_or_unequal_records():
+    with pytest.raises(ValueError):
+        stress.largest_device_voltage([])
+    with pytest.raises(ValueError):
+        stress.largest_device_voltage([(numpy.zeros(5), numpy.zeros(4), numpy.zeros(5))])
+
+
+# limiter bench
+
+def write_limiter(path, drop=None, low=0.0):
+    time = numpy.arange(0, 12e-9, 2e-12)
+    square = numpy.where((time * CARRIER) % 1 < 0.5, 1.8, 0.0)
+    if drop is not None:
+        square[(time >= drop) & (time < drop + PERIOD)] = 0.0
+    inverse = 1.8 - square
+    columns = {"time": time, "v(vdd)": numpy.full_like(time, 1.8), "v(xdut.cmos_p)": low + (1.8 - low) * square / 1.8,
+               "v(xdut.cmos_n)": inverse, "v(lo_p)": square, "v(lo_n)": inverse}
+    lines = [" ".join(columns)] + [" ".join(f"{columns[name][index]:.6e}" for name in columns) for index in range(len(time))]
+    (path / "limiter_tb.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.strip().splitlines()}
+
+
+def test_limiter_bench_counts_a_missed_cycle_and_a_short_swing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_limiter(tmp_path, drop=8e-9 + 0.1 * PERIOD, low=0.36)
+    post.limiter_tb()
+    found = figures(capsys.readouterr().out)
+    assert found["missed_cycles"] == 1
+    assert found["first_inverter_swing_fraction"] == pytest.approx(0.8, abs=1e-3)
+    assert found["lo_duty"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_limiter_bench_without_its_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        post.limiter_tb()

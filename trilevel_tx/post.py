@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy
 
-from . import compression, phasor, power, settling, spectrum, stream, timing, waveform
+from . import compression, phasor, power, settling, spectrum, stream, stress, timing, waveform
 
 CARRIER = 2.6e9
 RATE = 10e6
 PHASES = ["v(xdut.ph_ip)", "v(xdut.ph_in)", "v(xdut.ph_qp)", "v(xdut.ph_qn)"]
+DRIVER = ["v(vdda)", "v(xdut.xdriver.drain)", "v(xdut.xdriver.cascode)", "v(xdut.xdriver.gate)"]
 # a modulator switch with its source at the bottom of the swing (0.05 V) turns on here at ss_hot, the lowest of the corners
 SWITCH_ON = 0.72
 
@@ -76,8 +77,22 @@ def lo_buffer(name, start, rf=True):
         say("phase_duty", min(phase_duty(data["time"], data[phase], start) for phase in phases))
 
 
+def limiter_tb(start=6e-9):
+    names = ["v(vdd)", "v(xdut.cmos_p)", "v(xdut.cmos_n)", "v(lo_p)", "v(lo_n)"]
+    data = waveform.read(folder() / "limiter_tb.txt", ["time", *names])
+    window = data["time"] >= start
+    supply = data["v(vdd)"][window].mean()
+    swing = min(numpy.ptp(data[name][window]) for name in ("v(xdut.cmos_p)", "v(xdut.cmos_n)"))
+    say("first_inverter_swing_fraction", swing / supply)
+    expected = int((data["time"][-1] - start) * CARRIER)
+    counted = min(len(timing.crossings(data["time"][window], data[name][window], supply / 2, True)) for name in ("v(lo_p)", "v(lo_n)"))
+    say("missed_cycles", max(expected - counted, 0))
+    say("lo_duty", min(numpy.mean([fall - rise for rise, fall in pulses(data["time"], data[name], supply / 2, start)]) * CARRIER
+                       for name in ("v(lo_p)", "v(lo_n)")))
+
+
 def chain():
-    names = ["v(rf_out)", "i(vsupply)", "i(vsupplya)", "v(supply)", "v(supplya)", *PHASES]
+    names = ["v(rf_out)", "i(vsupply)", "i(vsupplya)", "v(supply)", "v(supplya)", *PHASES, *DRIVER]
     data = waveform.read(folder() / "chain.txt", ["time", *names])
     codes, start = stream_symbols()
     symbol = 1 / stream.SYMBOL_RATE
@@ -92,6 +107,8 @@ def chain():
     supplies = [(data[volts][window], data[amps][window]) for volts, amps in (("v(supply)", "i(vsupply)"), ("v(supplya)", "i(vsupplya)"))]
     say("power_mw", 1e3 * power.average_power(data["time"][window], supplies))
     say("iq_gap_ps", iq_gap_ps(data, start))
+    vdda, drain, cascode, gate = (data[name][window] for name in DRIVER)
+    say("driver_device_v", stress.largest_device_voltage([(cascode, gate, 0 * gate), (drain, vdda, cascode)]))
 
 
 def leakage():
@@ -153,7 +170,7 @@ def compress():
 
 
 def main():
-    benches = {"chain": chain, "compression": compress, "lo_buffer_tb": lambda: lo_buffer("lo_buffer_tb", 3.5e-9),
+    benches = {"chain": chain, "compression": compress, "limiter_tb": limiter_tb, "lo_buffer_tb": lambda: lo_buffer("lo_buffer_tb", 3.5e-9),
                "lo_buffer_test_tb": lambda: lo_buffer("lo_buffer_test_tb", 1e-9, rf=False), "leakage": leakage, "sideband": sideband, "settling": settle, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m trilevel_tx.post {{{','.join(benches)}}}")
