@@ -14,11 +14,14 @@ setup: $(VENV)/ready
 $(VENV)/ready: tools/setup.sh
 	tools/setup.sh
 
-build: setup build/sequencer.vvp benches/env_stream.spice
+build: setup build/sequencer.vvp benches/env_stream.spice build/gds/phase_modulator.gds build/gds/upmixer.gds
 
 build/sequencer.vvp: rtl/sequencer.sv benches/sequencer_power_on.sv
 	mkdir -p build
 	iverilog -g2012 -s sequencer_power_on -o $@ $^
+
+build/gds/phase_modulator.gds build/gds/upmixer.gds &: layout/switch_core.py | setup
+	$(PYTHON) layout/switch_core.py
 
 benches/env_stream.spice: trilevel_tx/stream.py | setup
 	$(PYTHON) -m trilevel_tx.stream $@
@@ -29,6 +32,8 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/phase_modulator.toml
+	signoff run signoff/upmixer.toml
 	signoff run $(CONFIG)
 
 # runs write into build/; `make figures` copies the datasheet's plots into doc/

@@ -14,17 +14,19 @@ xd2s up_p up_n tap_cs tap_cd lift_bias d2s_out vdda vssa d2s
 xtap d2s_out test_out test_en vdda vssa test_tap
 xdriver d2s_out rf_out vdda vssa driver
 
-* estimated wire loads
-cwire_ph_ip ph_ip vss 20f
-cwire_ph_in ph_in vss 20f
-cwire_ph_qp ph_qp vss 20f
-cwire_ph_qn ph_qn vss 20f
-cwire_pm_p pm_p vss 10f
-cwire_pm_n pm_n vss 10f
-cwire_lo_p lo_p vss 30f
-cwire_lo_n lo_n vss 30f
-cwire_up_p up_p vssa 20f
-cwire_up_n up_n vssa 20f
+* estimated wire loads between blocks
+* The switch core's own wiring comes from its extraction (13 to 15 fF on each phase, 72 fF on lo_p and lo_n,
+* 126 to 133 fF on up_p and up_n), so these stand only for the wires that reach it.
+cwire_ph_ip ph_ip vss 8f
+cwire_ph_in ph_in vss 8f
+cwire_ph_qp ph_qp vss 8f
+cwire_ph_qn ph_qn vss 8f
+cwire_pm_p pm_p vss 4f
+cwire_pm_n pm_n vss 4f
+cwire_lo_p lo_p vss 10f
+cwire_lo_n lo_n vss 10f
+cwire_up_p up_p vssa 8f
+cwire_up_n up_n vssa 8f
 cwire_d2s d2s_out vssa 15f
 cwire_rf rf_out vssa 30f
 

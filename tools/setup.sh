@@ -25,6 +25,6 @@ done
 if [ ! -f build/venv/ready ]; then
   rm -rf build/venv
   python3 -m venv build/venv
-  build/venv/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+  build/venv/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest matplotlib gdstk
   touch build/venv/ready
 fi
