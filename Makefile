@@ -5,7 +5,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup build test unit signoff chain sim figures clean
+.PHONY: all setup build test unit signoff chain sim figures crossings clean
 
 all: build
 
@@ -14,7 +14,7 @@ setup: $(VENV)/ready
 $(VENV)/ready: tools/setup.sh
 	tools/setup.sh
 
-build: setup build/sequencer.vvp benches/env_stream.spice build/gds/phase_modulator.gds build/gds/upmixer.gds
+build: setup build/sequencer.vvp benches/env_stream.spice build/extracted/phase_modulator.merged.spice build/extracted/upmixer.merged.spice
 
 build/sequencer.vvp: rtl/sequencer.sv benches/sequencer_power_on.sv
 	mkdir -p build
@@ -22,6 +22,10 @@ build/sequencer.vvp: rtl/sequencer.sv benches/sequencer_power_on.sv
 
 build/gds/phase_modulator.gds build/gds/upmixer.gds &: layout/switch_core.py | setup
 	$(PYTHON) layout/switch_core.py
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml layout/merge_parallel.py
+	signoff extract signoff/$*.toml
+	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice $@
 
 benches/env_stream.spice: trilevel_tx/stream.py | setup
 	$(PYTHON) -m trilevel_tx.stream $@
@@ -49,3 +53,7 @@ sim: build
 
 clean:
 	rm -rf build
+
+# the crossings of the specification's ranges, outside CI
+crossings: build
+	signoff run benches/crossings.toml

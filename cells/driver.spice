@@ -42,8 +42,8 @@ xboost_n_gate boost_n_gate boost_p_gate vdda vssa driver_inverter
 * gate feed
 xriso bias_out coil_return vssa sky130_fd_pr__res_high_po w=1 l=1.55  $ 0.5 kohm, 2.6 GHz at the coil return stays 30 dB below the gate
 xcreturn coil_return vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, the coil's ac ground
-lgate coil_return gate_coil 5.8n  $ resonates near 2.1 GHz with cgs and the input capacitor, so the d2s sees about 470 ohm at 2.6 GHz
-rgate gate_coil gate 11.8  $ q 8 at 2.6 GHz
+lgate coil_return gate_coil 5.3n  $ resonates near 2.2 GHz with cgs and the input capacitor: 1.2 dB more gain than at 5.8 nH, and the d2s still sees about 280 ohm at 2.6 GHz
+rgate gate_coil gate 10.8  $ q 8 at 2.6 GHz
 xcin in gate sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF
 
 * stage

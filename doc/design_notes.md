@@ -14,6 +14,16 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Split output stage tried and not kept.** An output stage whose nfet and pfet gates are driven apart, with each pfet gate released by the partner's pull-down, brought the ss gaps to 27 to 33 ps and the ss phase peaks to 1.59 V, but took the buffer to 5.4 mA at tt and the ff_cold gap from 3.9 to 1.9 ps. In every version the ss_cold gap stayed about 26 to 31 ps above ff_cold's: delays ahead of the rise are about 2.3 times slower at ss than at ff, but the fall to 0.72 V only about 1.6 times. A delay set by a res_high_po and MIM, which barely moves over corners, is the next thing to try.
 
+**Stacks and a weak keeper in the LO path.** The phases at ss_cold and ss_hot were still triangles peaking near 1.4 V after both sizing passes, while four plain inverters a phase switched the full swing at every corner. Fix: run, select and force moved to the static side (a transmission-gate input mux, open from the pin when run and force_n, from sel when not run and force_n, with a pull-down under force), so the 2.6 GHz path is one transmission gate, one interlock NAND2 and five inverters. The phases now peak at 1.02 to 1.05 of vdd at every corner (lo_buffer_tb, five samples).
+
+**Slow interlock behind a loaded NAND.** With the interlock NAND2 driving a 1.5/4 um inverter and a three-inverter taper, its own delay was 40 ps at ss_cold and 17 ps at ff_cold, and the ss_cold gap was 38 to 80 ps. The x node also overshot vdd by 0.3 to 0.4 V through the partner's gate overlap. Fix: the NAND drives a 1/3 um inverter and its partner only, and five inverters taper by about 2 to the switch gates, so the gap is 18 to 25 ps at ss_cold for 2 to 5 ps at ff_cold.
+
+**Too small a first inverter.** A 1/3 um first inverter driving a 5/12 um second stage did not swing at ss_cold (93 ps gap, 0.69 of vdd). Fix: every stage's fan-out near 2 while the edges are slow.
+
+**Gap trim.** Weakening the last stage's nfet lowers the gap at ff_cold about 1.5 times less than at ss_cold, while the interlock's own delay scales about 2.4 times. Fix: the last stage's 16 um nfet sets the ff_cold margin, +2.1 ps in the worst of five samples with the LO 1% off 50%.
+
+**Symmetric release.** With force_n released while both I pins are high and no mismatch, both I phases sat above vdd/2 for 1.56 ns at tt before the latch resolved (scratch deck at tt). Not fixed and listed (lo_symmetric_release): the sequencer releases force_n only with lo_i_p low, and a tester that stops the LO with both pins of a pair high gets it.
+
 ## phase_modulator
 
 **Image at -21 dBc before the limiter.** With the I-phase switch always at the output side of a branch, the middle node of the quadrant 1 and 3 branches was connected to the output during the previous quadrant and shared its charge, while quadrants 0 and 2 charged theirs from their own baseband. The I and Q quadrants therefore saw different sampling, an I/Q gain error. Fix: in every branch the phase that rises first sits on the baseband side, so every middle node is charged from its own baseband before its quadrant. The image fell to about -70 dBc (scratch run at tt with pulse-source phases).
@@ -36,9 +46,19 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **No limiting at ss_cold in the whole chain.** With the 12 mV that the modulator delivers at ss_cold, the four nfet stages reach about 450 mV, but the self-biased CMOS stage and the first taper stage have less than unity gain at 2.6 GHz there, so a 34 mV offset at the CMOS stage's output holds both outputs at vdd. On the shared supply the resistor-loaded stages pass vdd's ripple on as common mode, and the 1 nH feed against about 41 pF of decoupling rings near 0.8 GHz with a Q near 10, so the limiter switched at the ring's rate (0.59 GHz, 540 mV tones) and its switching current kept the ring going. The per-stage loops are stable (74 to 133 degrees) and the limiter is still with the LO stopped. A larger CMOS stage did not help. Not fixed: the next attempt is a source-coupled nfet pair on a res_high_po tail in place of stages 4 and 5, a filtered local rail for the nfet stages, and about 5 ohm of res_high_po in series with part of the decoupling to damp the ring. limiter_tb and stability missed this because they feed vdd without the package coil and drive the modulator five times harder than the chain does at ss_cold. The stability bench now feeds vdd through the package's 1 nH with the domain's decoupling and damping; limiter_tb still drives the modulator from ideal inverters on a separate supply.
 
+**Source-coupled stages tried and not kept.** Five source-coupled nfet pairs on res_high_po loads with a filtered local rail gave about 1.8 a stage at 2.6 GHz at ss_cold; a cross-coupled DCVS converter after them latched at tt, and a resistor-loaded converter behind a threshold-tracking level shift passed only 0.27 of a static difference, so the DC test failed at every corner and neither slow corner switched. No part of it was kept.
+
+**Dropped cycles at ss_cold with the new buffer.** With the rebuilt buffer the modulator gives the limiter about 80 mV peak to peak at ss_cold against 177 mV at tt, and the four nfet stages and the self-biased stage left 8 of 16 cycles at lo_p over 6 ns; stronger taper pfets made it 4 of 16. Cause: the self-biased stage's input, through a 50 fF MIM, saw under half of vdd at ss_cold, so its output did not reach the rails and the slow first taper stage swallowed pulses. Fix: a fifth gain stage and a 0.16 pF MIM into the self-biased stage; no cycle is missed at any corner and the first taper inverter sees 0.98 to 1.02 of vdd (limiter_tb). The limiter draws 13.6 mA at tt.
+
+**Stage currents cut by a third.** 4 um stages on 5 kohm loads saved 0.6 mA at tt but left ss_cold with 2 cycles of 16 over 6 ns. Not kept.
+
+**One subcircuit a stage.** The gain stages are one parameterised subcircuit, limiter_gain, and the stability bench probes each of the twelve loops through it; ngspice reads `$loop.vprobe` as one variable name, so the bench builds the probe names from variables of their own.
+
 ## upmixer
 
 **Env-side switch at 12.4 ohm at ss_hot.** At 200 um the switch passing 0.5 V with its gate at 1.62 V and 125 C missed the 10 ohm rule of the plan. Fix: 260 um, 9.6 ohm at ss_hot (pm_switch bench).
+
+**Extracted wiring on lo_p, lo_n, up_p and up_n.** The drawn upmixer adds 72 fF on each of lo_p and lo_n and 126 to 133 fF on each of up_p and up_n, against 30 and 20 fF estimated, and the whole chain's full level fell about 1 dB at every corner, to -2.65 dBm at ss_hot. Fix: the driver's gate coil from 5.8 to 5.3 nH, about 1.2 dB more gain at 2.6 GHz.
 
 ## d2s
 
@@ -86,6 +106,36 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Power reached 70.97 mW at tt.** Fix: driver degeneration raised so the stage draws 14.3 mA; this cost compression margin (3.03 dBm at ss_hot).
 
+## trim_bias, second pass
+
+**Replica ratio over corners.** I_D2S / I_replica spread from 83 to 138, because the replica's drain sat at the string's foot, 0.1 to 0.15 V below the D2S output, and the w=4.5 replica was in another model bin than the w=450 D2S devices (the bins split at w=7 um). Fix: the replica is a 1/60 copy of the whole CS-CD stack with w=7.5 devices and its gates from copies of both dividers; the ratio is 68.3 to 69.8 at every corner.
+
+**Reference spread.** A constant-gm core alone gave 0.63 of tt's current at ss_cold. Fix: the replica current is the Vgs/R current of a diode, taken as the core current less the diode current outside the loop; it spreads 0.93 to 1.10 of tt. D2S current at code 8 is now 3.85 to 4.29 mA over corners, against 1.89 to 6.63 before.
+
+**A Vgs/R share across the core diode did not start.** With a resistor across the constant-gm diode the zero-current state stayed stable, and the kick held the core at a point it drove itself. Fix: the share is made in a separate diode and subtracted from a second feed.
+
+**String lifted at power-up.** The tree's pfet pass gates coupled the vdda ramp into the string through their junctions, so tap 8 reached 1.2 V and the taps overshot to 1.7 V. The taps sit at 0.2 to 0.4 V, where pfets do not conduct anyway, so the tree is nfet-only.
+
+**Taps took 50 to 90 ns to start.** The core's mirror node carried 2.8 pF and the wake node took 10 ns to rise, and the 18k CD divider against 1.9 pF took 11 ns a time constant. Fix: l=0.5 mirror pfets (0.7 pF), 50 fF from wake to vdda so the kick acts from the ramp, and a 7.2k over 3.0k CD divider with about 210 uA of lift; the taps, lift_bias and D2S gates stay within 1% from 22 to 29 ns after the ramp (trim_bias_tb).
+
+**Trim has almost no lever on A/B.** Across the 16 codes the D2S current moves from about 2.3 to 6.3 mA, but A/B at the D2S output moves only 0.03 to 0.05 (d2s_tb: 1.036, 1.015 and 1.004 at codes 0, 8 and 15 at tt; 0.958 to 0.952 at ff_cold). A/B follows the envelope's common mode, which lifts the stack current 2.8 times at full level, more than the CS bias. Not fixed: the trim cannot reach 1 at ff_cold, and a wider string cannot make A/B cross 1 inside codes 1 to 14.
+
+**Mismatch spreads the D2S current.** Four samples at ss_cold gave 2.01 to 4.39 mA at code 8 (tap_cs sigma about 30 mV) from the small replica devices and followers, the l=0.15 subtract mirror and a threshold diode carrying 3 uA. Not fixed; the row d2s_current has no samples.
+
+**Kit trap.** nfet_01v8 at w=0.42 and l=20 fails parameter checking at ss (Pclm is not positive), and l=30 has no model bin. Fix: two l=8 devices in series.
+
+## driver, second pass
+
+**Slow start of the gate feed.** The first cut's driver took 100 to 200 ns to reach its bias: 14 kohm into 4 pF at the coil return, and a reference that stalled for 20 ns near its start point while it carried that charge. Fix: the gate feed hangs on an output leg of its own, a copy of the reference branch, so the loop never carries the load; a timer of 33 kohm into 1 pF holds a leg four times stronger in parallel for about 25 ns at tt (35 ns at ss_hot), and the isolation resistor is 0.5 kohm. The coil return is within 1% by 50 ns at every corner (scratch deck of the driver alone). The pfet switch opens one inverter before the nfet switch; the other order dumped the boost current into the plain leg and kicked bias_out 0.3 V high at ss_hot.
+
+**A half-size output leg sat 17 mV high.** A 2.35 um diode fed by a 30 um pfet sat above the 4.7 um reference through the narrow-width effect, and the stage drew 1.3 mA more at tt. Fix: the leg is a full copy of the reference branch.
+
+**Cascode gate below vdda made compression worse.** A divider putting the cascode gate at 0.78 or 0.83 of vdda gave -1.7 dBm at ss_hot against +3.0 with it at vdda. Cause: at the current peak the main device's drain, the cascode's source, fell under its own overdrive, so the main device, not the cascode, went into triode. Fix: the cascode gate stays at vdda and the cascode is widened from 224 to 336 um, so its Vgs at the current peak leaves the main device more room: +3.65 dBm at ss_hot (compression scratch deck). The largest |Vds| or |Vgd| of either device over the chain's stream is 1.41 V at ff_cold (row driver_device_voltage).
+
+**Envelope steps overshoot 13%.** The gate tank resonates near 2.1 GHz with Cgs and the input capacitor, so the carrier sits on its slope and the envelope sees a complex pole. Three attempts, none kept: the tank centred at 2.6 GHz (3.9 nH) with 130 to 200 ohm across it settled in 1.32 to 1.45 ns at ss_cold with the quad driven from 10 ohm, but the D2S then saw 74 ohm instead of 470; 300 ohm across the original tank settled in 1.13 ns on that deck and 1.37 ns in the whole chain at ss_cold, but cost 1 dB of gain and left compression at +3.15 dBm at ss_hot; 400 and 500 ohm settled in 1.17 and 1.19 ns on that deck for +3.26 and +3.33 dBm. The row settling stays pending.
+
+**Constant-gm rescale for less current.** A main device of 375 um against 64 reference units with 25% more degeneration, which keeps gm in square law, lowered the stage current by only 4% (14.7 to 14.1 mA at tt), since the devices are short-channel. Not kept.
+
 ## sequencer
 
 **No reset in ngspice with test_en low from time zero.** Icarus under d_cosim sees no edge on an input that holds one level from the start, so the asynchronous reset never acted and every register stayed unknown. Silicon resets by level from power-up. Fix: the logic runs in ngspice inside a simulation-only wrapper, benches/sequencer_power_on.sv, which holds test_en high for the first picosecond so the reset sees its edge.
@@ -97,3 +147,17 @@ Each entry is a failure met while designing, with its cause and the fix that was
 ## trilevel_tx
 
 **Supply ring near 0.8 GHz.** The package's 1 nH against about 41 pF of plain decoupling rang with a Q near 10: vdda swung 110 mV for several nanoseconds after each operating point and the RF bias taps followed it, and on vdd the limiter's resistor loads passed it on as common mode. Fix: each domain has a second 36 pF behind 5 ohm of res_high_po, about the ring's characteristic impedance.
+
+**Power over 70 mW after the slow-corner fixes.** The rebuilt LO buffer draws 6.1 mA against 4.4, the limiter's fifth stage 0.6 mA more, and the D2S is now centred at 4.1 mA at code 8; the D2S stack current rises with the envelope's common mode to 7.0 mA at mid level and 11.4 mA at full level at tt (scratch deck of the quad, D2S and driver), so the chain draws 77 mW at tt. The upmixer gates, which most of the limiter's current charges, cannot shrink while env_switch_resistance holds them at 10 ohm. Not fixed; the row power stands in the pending list with its figure.
+
+## switch core layout
+
+**Local interconnect spacing at the gate contacts.** The first drawing had 264 li.3 errors in each DRC tool: the source and drain li strips ran to the diffusion edge, 0.144 um on the diagonal from the 0.27 um li pads of the gate contacts. Fix: the strips stop 0.1 um inside the diffusion.
+
+**Branch resistance read low with a 50 ohm baseband source.** Sweeping the source from 0.05 to 0.55 V left the pin 5 mV lower at 100 uA, which gave 278.7 ohm at ss_hot against 283.3 ohm from pm_switch. Fix: the source sweeps 0.055 to 0.555 V, so the pin covers 0.05 to 0.55 V.
+
+**Unequal output coupling in the upmixer.** With the same track order in every set, dummy coupled 42 fF to up_p and 62 fF to up_n. Fix: up_p and up_n swap places between the lower and upper track sets, and lo_p and lo_n swap between the pairs of rows; the couplings are 50.6 and 53.6 fF, and LO to output 6.2 and 5.7 fF.
+
+**A swapped LO route shows as a short.** Both modulator rows' gate stubs reach the shared phase tracks in the same columns, so swapping one branch's phases shorts ph_ip to ph_qn rather than only reordering the switches. LVS reports the short, and the planted fault says so.
+
+**Extraction three times slower in the chain.** Magic extracts the upmixer as 208 fingers and dummies, and the 62 ns chain took about 10 minutes a corner instead of 3. Fix: layout/merge_parallel.py merges fingers on the same nets and of the same size into one instance with m, keeping every capacitor, and the top configuration simulates that netlist.
