@@ -106,7 +106,7 @@ xrcd_lower1 rcd_lower_1 rcd_lower_2 vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
 xrcd_lower2 rcd_lower_2 rcd_lower_3 vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
 xrcd_lower3 rcd_lower_3 rcd_lower_4 vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
 xrcd_lower4 rcd_lower_4 vssa vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
-xlift_replica gate_cd_replica lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58  $ 1/5 of the d2s lift
+xlift_replica gate_cd_replica lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=2 ad=15.08 as=15.08 pd=104.58 ps=104.58  $ 1/5 of the d2s lift
 
 * followers
 xsource_cs tap_cs lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 320 uA at tt, of which the cs divider takes about 100 uA

@@ -328,6 +328,7 @@ def test_limiter_bench_counts_a_missed_cycle_and_a_short_swing(tmp_path, monkeyp
     assert found["missed_cycles"] == 1
     assert found["first_inverter_swing_fraction"] == pytest.approx(0.8, abs=1e-3)
     assert found["lo_duty"] == pytest.approx(0.5, abs=0.01)
+    assert found["lo_high_fraction"] == pytest.approx(1.0, abs=1e-3)
 
 
 def test_limiter_bench_without_its_file_fails(tmp_path, monkeypatch):

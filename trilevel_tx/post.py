@@ -87,6 +87,7 @@ def limiter_tb(start=6e-9):
     expected = int((data["time"][-1] - start) * CARRIER)
     counted = min(len(timing.crossings(data["time"][window], data[name][window], supply / 2, True)) for name in ("v(lo_p)", "v(lo_n)"))
     say("missed_cycles", max(expected - counted, 0))
+    say("lo_high_fraction", min(phase_high_fraction(data["time"], data[name], data["v(vdd)"], start, supply / 2) for name in ("v(lo_p)", "v(lo_n)")))
     say("lo_duty", min(numpy.mean([fall - rise for rise, fall in pulses(data["time"], data[name], supply / 2, start)]) * CARRIER
                        for name in ("v(lo_p)", "v(lo_n)")))
 
