@@ -100,8 +100,7 @@ and the part stands on the pending list (``signoff/pending``).
      - high
      - Gain stages of nfets with res_high_po loads and cross resistors, one self-biased CMOS stage before the
        taper. This changes the plan's limiter.
-     - ``limiter_tb`` and ``stability`` at four corners. The limiter in the whole chain at ss_cold still shows
-       spurious tones (open).
+     - ``limiter_tb`` and ``stability`` at four corners; rows limiter_swing, limiter_cycles and limiter_stability.
    * - S6
      - The override placed in a NAND3 at the cross-coupled stage gives a 66 ps gap and 28% duty at tt.
      - medium
@@ -120,5 +119,178 @@ and the part stands on the pending list (``signoff/pending``).
        41 to 46 ps at the ss corners, with phases at 35% duty that reach only 1.4 V, so the modulator output at
        ss_cold is a fifth of tt's and the chain fails there.
      - high
-     - Open: a non-overlap stage whose gap is set by one threshold rather than a four-stage delay difference.
-     - ``chain`` and ``sideband`` at ss_cold and ss_hot; rows full_level and sideband.
+     - Fixed by the rebuilt buffer of F1: one interlock NAND2 ahead of a five-inverter taper, with run, select and
+       force on the static side.
+     - Rows lo_gap and lo_phase_level (``lo_buffer_tb``, four corners, five samples); full_level at four corners.
+
+Review of the first cut
+-----------------------
+
+The first cut was read cell by cell and rerun from a clean clone. Its findings, each with the run or row that now
+covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At ss_cold and ss_hot the phases are triangles peaking at 1.35 to 1.4 V; the modulator gives the limiter
+       12 mV and every carrier row fails at both corners.
+     - high
+     - LO buffer rebuilt: transmission-gate mux with run, select and force on the static side, one interlock NAND2
+       and five inverters a phase. Limiter with a fifth gain stage and a larger coupling capacitor into its
+       self-biased stage.
+     - Rows lo_gap, lo_phase_level, limiter_swing, limiter_cycles; full_level at four corners (``chain``).
+   * - F2
+     - Power is 69.28 mW at tt, 1% under the limit, which leaves no current for F1.
+     - high
+     - Not met. The fixes of F1 and F4 raise power (LO buffer 6.1 mA, limiter 13.6 mA, D2S centred at 4.1 mA,
+       whose stack current rises to 11.4 mA at full envelope). The upmixer gates stay at 260 um because
+       env_switch_resistance holds them at 10 ohm.
+     - Row power (``chain`` at tt), pending with its figure.
+   * - F3
+     - The trim taps move 21.6 mV at tt and 47 mV at ss_hot between RF mode and the DC test.
+     - high
+     - At block level, with the quad's gates at 2.6 GHz against static, the taps move under 0.01 mV, so the
+       followers are not the cause. The taps now start within 30 ns and the driver's gate feed within 50 ns, so
+       abtrim's samples no longer fall on an unsettled bias.
+     - Row test_bias_shift (``abtrim``, four corners).
+   * - F4
+     - tt picks trim code 1 and ff_cold code 15; the D2S current spreads from 1.89 to 6.63 mA.
+     - medium
+     - Replica of the whole CS-CD stack, string current from constant gm less a Vgs/R share: 3.85 to 4.29 mA at
+       code 8. The trim's lever on A/B is 0.03 to 0.05 over the codes, so the code search still ends at an end
+       code at some corners.
+     - Rows d2s_current, trim_code_inside, ab_trimmed (``abtrim``, ``trim_bias_tb``).
+   * - F5
+     - Compression is 3.03 dBm at ss_hot with the drain swinging 1.35 times the load; no device-voltage figure.
+     - medium
+     - Cascode widened to 336 um with its gate at vdda (a lowered cascode gate put the main device in triode and
+       gave -1.7 dBm). A row of the driver devices' largest |Vds| and |Vgd| over the chain's stream.
+     - Rows compression and driver_device_voltage.
+   * - F6
+     - The driver's bias takes 100 to 200 ns to settle; the startup bench runs 250 ns.
+     - medium
+     - Output leg apart from the reference loop, boosted four times by a 25 ns timer, and 0.5 kohm of isolation;
+       trim_bias starts within 30 ns. The startup bench runs 50 ns.
+     - Rows startup and bias_startup.
+   * - F7
+     - Only the limiter's loops show a margin.
+     - medium
+     - Tian probes on the trim_bias replica loop, and the peak loop gain of both constant-gm loops.
+     - Rows bias_stability, bias_reference_loop, driver_reference_loop.
+   * - F8
+     - In a fresh clone ``make chain`` fails without matplotlib and overwrites the committed PNG.
+     - medium
+     - Both README commands run tools/setup.sh, which installs what the machine lacks and builds the venv; runs
+       write into build/, and ``make figures`` copies plots into doc/.
+     - ``make chain`` in a fresh clone with an empty HOME.
+   * - F9
+     - The envelope overshoots about 13% at each step at tt.
+     - medium
+     - Not fixed. The gate tank sits near 2.2 GHz, below the carrier; damping or centring it settled in 1.1 to
+       1.4 ns at ss_cold but cost 1 dB of gain or loaded the D2S at 74 ohm (design notes, driver).
+     - Row settling at ss_cold on the extracted core, pending.
+   * - F10
+     - The worst tt sideband is the image from mismatch, about 3.3 ps of skew between phases.
+     - medium
+     - The buffer's early stages are separate instances per phase; the interlock sets the pairs' timing.
+     - Row sideband at four corners, five samples.
+
+Review of the proposed fixes
+----------------------------
+
+The cases of the review of these fixes (the design review of the architecture, section Review of the proposed
+fixes), each with the run or row that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Skew alone cannot hold both gap targets, and loses the interlock when the tester stops the LO with both
+       pins of a pair high.
+     - high
+     - Closed interlock kept, made fast by loading the NAND2 with its partner and a 1 um inverter only.
+     - Row lo_gap with the LO 1% off 50% in five samples; lo_phase_level at ss_cold.
+   * - G2
+     - A source-coupled pair's low level sits above the CMOS trip points.
+     - high
+     - Source-coupled stages tried and not kept (design notes, limiter); the grounded-source nfet stages feed a
+       self-biased inverter whose output swings 0.98 to 1.02 of vdd into the first taper inverter.
+     - Row limiter_swing at four corners.
+   * - G3
+     - The driver's start is the gate feed's isolation RC, not the reference.
+     - high
+     - Boosted output leg and 0.5 kohm isolation (F6).
+     - Row startup.
+   * - G4
+     - The constant-gm loop has no 0 dB crossing; a failed measure keeps the last loop's value.
+     - medium
+     - Its row is the peak loop gain; every measure that finds nothing voids the run.
+     - Rows driver_reference_loop and bias_reference_loop.
+   * - G5
+     - A constant-gm reference alone spreads the D2S current about 2:1.
+     - medium
+     - Constant gm less a Vgs/R share (F4).
+     - Row d2s_current.
+
+Review of the changed plan
+--------------------------
+
+One reviewer with only the specification and the changed plan worked cases through it by hand and with one-gate
+decks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G6
+     - A NAND2 latch in the 2.6 GHz path adds its own delay, about 4 times larger at ss_cold than at ff_cold:
+       54 ps of gap at ss_cold with a 16/16 um NAND2 and a three-inverter taper.
+     - high
+     - The NAND drives its partner and a 1/3 um inverter only, then five inverters taper by about 2: 18 to 25 ps at
+       ss_cold for 2 to 5 ps at ff_cold.
+     - Rows lo_gap and lo_phase_level.
+   * - G7
+     - force_n changes only on a falling edge of lo_i_p, so entry would stall with the LO stopped.
+     - none
+     - No change: the tester pulses lo_i_p for every step, which gives the falling edge, and the clock gate is
+       closed in RF mode.
+     - Row test_entry (``lo_buffer_test_tb``, entry with lo_i_p stopped high and low).
+   * - G8
+     - At ff_cold a CML stage's low level holds both nfets of a DCVS converter on: 78% of vdd at best.
+     - high
+     - No CML stage is used (G2).
+     - Row limiter_swing.
+   * - G9
+     - A taper into 0.6 pF of upmixer gates puts the limiter near 12.5 mA and the chip near 66 to 67 mW.
+     - medium
+     - Confirmed and worse: 13.6 mA in the limiter and 78 mW at tt (F2).
+     - Row power, pending.
+   * - G10
+     - With both pins of a pair high and no mismatch, releasing force leaves the latch undecided: both phases
+       above vdd/2 for 1.56 ns at tt.
+     - low
+     - Listed, not fixed: the sequencer releases force with lo_i_p low, so only a Q pair stopped high meets it.
+     - Scratch deck at tt; listed as lo_symmetric_release.
+   * - G11
+     - A start-up bypass that opens on the reference's start signal leaves a 70 ns tail.
+     - low
+     - The boost is held by its own RC timer for about 25 ns at tt and 35 ns at ss_hot.
+     - Row startup.

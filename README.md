@@ -10,12 +10,12 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 ```
  lo_i_p lo_i_n lo_q_p lo_q_n               bb_i_p bb_i_n bb_q_p bb_q_n
         |                                          |  common mode 0.3 V
-   lo_buffer ==== 4 non-overlapping phases ==> phase_modulator (two series switches a branch)
-     ^  test override                              | three-pole MIM filter, DC-coupled
-   sequencer <-- test_en, lo_i_p (step)         limiter
+   lo_buffer ==== 4 non-overlapping phases ==> phase_modulator (two series switches a branch, drawn)
+     ^  test override on the static side           | three-pole MIM filter, DC-coupled
+   sequencer <-- test_en, lo_i_p (step)         limiter (five nfet gain stages, self-biased stage, taper)
                                                    | rail-to-rail lo_p lo_n
-                               env (50 ohm) ---> upmixer (NMOS quad, 50 ohm dummy)
- trim[3:0] -> trim_bias (replica-referenced) --> d2s (compensated dividers, CS + CD) --> test_tap --> test_out
+                               env (50 ohm) ---> upmixer (NMOS quad, 50 ohm dummy, drawn)
+ trim[3:0] -> trim_bias (stack replica) ------> d2s (compensated dividers, CS + CD) --> test_tap --> test_out
                                                    |
                                                 driver (class-AB cascode, band-pass load) --> rf_out
 ```
@@ -69,17 +69,21 @@ The chain bench at tt: the env source's seeded three-level stream and the carrie
 ## Use
 
 The main job runs the whole chain at the typical corner on its embedded seeded three-level stream, prints its
-figures and writes `doc/chain_output.png`:
+figures and writes `build/chain_output.png` (`make figures` copies it into doc/):
 
     make chain
 
-The tests run the measurement unit tests and then `signoff run signoff/trilevel_tx.toml` whole:
+The tests run the measurement unit tests, then `signoff run` whole on each configuration in signoff/: the drawn
+phase_modulator and upmixer (kind analog: DRC, LVS and one row each on the extraction), then trilevel_tx:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), and ngspice, Icarus
-Verilog and the sky130A kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is
-signed off. While rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
+Both commands first run tools/setup.sh, which installs what the machine lacks and may install (python3-venv, make)
+and builds build/venv with numpy, pytest, matplotlib and gdstk. The project needs `signoff`, the sign-off command
+installed on the machine (`signoff help`), and ngspice, Icarus Verilog, Magic, netgen, KLayout and the sky130A kit
+under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. While rows stand
+in `signoff/pending` it ends `SIGNOFF OPEN`. The crossings of the specification's ranges that the locked corners
+leave out run outside CI with `make crossings`.
 
 ## Layout of the project
 
@@ -87,8 +91,10 @@ signed off. While rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
 |---|---|
 | cells | one hand-written subcircuit a block, and the top cell trilevel_tx |
 | rtl | the test sequencer in SystemVerilog |
-| benches | ngspice decks of the signoff benches, and block benches in benches/blocks |
-| trilevel_tx | the measurements (phasors, A/B, DC test, spectrum, settling, compression, power) and the trim search |
-| tools | gm/ID tables from the kit's models |
+| layout | the gdstk script that draws the switch core, its picture, and the finger merge of its extraction |
+| benches | ngspice decks of the signoff benches, block benches in benches/blocks, and the crossings configuration |
+| trilevel_tx | the measurements (phasors, A/B, DC test, spectrum, settling, compression, power, device voltage) and the trim search |
+| tests | unit tests of the measurements, and the planted faults in tests/faults |
+| tools | set-up, bench times and gm/ID tables from the kit's models |
 | doc | datasheet, design review, design notes |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations, the locked limits and the pending list |

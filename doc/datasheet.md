@@ -19,15 +19,26 @@ sixteen-tap string hung on a replica of the common-source device.
 
 | Block | Content | Supply |
 |---|---|---|
-| lo_buffer | four identical chains: input gate, override gates, cross-coupled NAND non-overlap stage, taper | vdd |
-| phase_modulator | eight two-switch branches, three-pole MIM ladder filter | passive |
-| limiter | level-shifting input network, four resistor-loaded nfet stages, a self-biased CMOS stage, taper with a cross-coupled pair | vdd |
-| upmixer | four nfet_01v8 switches of 260 um, 50 ohm res_high_po dummy | passive |
+| lo_buffer | four identical chains: transmission-gate input mux with run, select and force on the static side, one interlock NAND2 cross-coupled with the pair's partner, five-inverter taper | vdd |
+| phase_modulator | eight two-switch branches, three-pole MIM ladder filter; drawn, common-centroid | passive |
+| limiter | level-shifting input network, five resistor-loaded nfet stages with cross resistors, a self-biased CMOS stage, taper with a cross-coupled pair | vdd |
+| upmixer | four nfet_01v8 switches of 260 um, 50 ohm res_high_po dummy; drawn, common-centroid | passive |
 | d2s | compensated R-C dividers, CS and CD nfets stacked at one node, pfet lift of the CD gate | vdda |
-| trim_bias | replica-referenced res_high_po string of 16 taps, four-level transmission-gate tree | vdda |
-| driver | constant-gm reference, shunt-tuned gate, class-AB CS with cascode, band-pass load that steps up towards 50 ohm | vdda |
+| trim_bias | string of 16 taps hung on a 1/60 replica of the whole CS-CD stack, referenced to constant gm less a Vgs/R share, nfet tree | vdda |
+| driver | constant-gm reference with an output leg of its own and a timed start-up boost, shunt-tuned gate, class-AB CS with cascode, band-pass load | vdda |
 | test_tap | transmission gate from the D2S output to test_out, present in both modes | vdda |
 | sequencer | SystemVerilog, clock-gated step counter, sky130_fd_sc_hd | vdd |
+
+The LO buffer's interlock NAND pulls its x node low only while the partner's x is high, so the high states of a
+complementary pair of phases exclude each other in RF mode, in test mode and when the tester stops the LO with both
+pins of a pair high. The NAND drives only its partner and a 1 um inverter, which keeps its own delay, and so the gap,
+short: 18 to 25 ps at ss_cold and 2 to 5 ps at ff_cold with the LO's duty 1% off 50%.
+
+The switch core (phase_modulator and upmixer) is drawn by layout/switch_core.py and checked by Magic, netgen and
+KLayout. The whole chain simulates its Magic extraction, with each device's fingers merged into one instance by
+layout/merge_parallel.py.
+
+![Switch core layout: phase_modulator left, upmixer right](switch_core.png)
 
 ## Pins
 
