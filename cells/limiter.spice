@@ -65,9 +65,9 @@ xcross cross gate vss sky130_fd_pr__res_high_po w=0.35 l=24.16
 
 .subckt limiter_taper in taper out vdd vss
 xn1 first in vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper about 3 a stage
-xp1 first in vdd vdd sky130_fd_pr__pfet_01v8 w=6.667 l=0.15 m=2 ad=1.93 as=1.93 pd=13.91 ps=13.91  $ p to n about 3.3 in every stage, so the rise keeps pace with the fall at ss_cold
+xp1 first in vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn2 taper first vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2 taper first vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 m=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn3 out taper vss vss sky130_fd_pr__nfet_01v8 w=5.714 l=0.15 m=7 ad=1.6571 as=1.6571 pd=12.008 ps=12.008  $ 40/132 into about 0.6 pF of mixer gates and wire; at 96 um the extracted wiring held lo_p to 81% of vdd at ss_cold
-xp3 out taper vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 m=22 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2 taper first vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn3 out taper vss vss sky130_fd_pr__nfet_01v8 w=5.714 l=0.15 m=7 ad=1.6571 as=1.6571 pd=12.008 ps=12.008  $ 40/96 into about 0.5 pF of mixer gates and wire
+xp3 out taper vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends

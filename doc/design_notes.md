@@ -50,6 +50,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Dropped cycles at ss_cold with the new buffer.** With the rebuilt buffer the modulator gives the limiter about 80 mV peak to peak at ss_cold against 177 mV at tt, and the four nfet stages and the self-biased stage left 8 of 16 cycles at lo_p over 6 ns; stronger taper pfets made it 4 of 16. Cause: the self-biased stage's input, through a 50 fF MIM, saw under half of vdd at ss_cold, so its output did not reach the rails and the slow first taper stage swallowed pulses. Fix: a fifth gain stage and a 0.16 pF MIM into the self-biased stage; no cycle is missed at any corner and the first taper inverter sees 0.98 to 1.02 of vdd (limiter_tb). The limiter draws 13.6 mA at tt.
 
+**lo_p at 81% of vdd at ss_cold.** Into the drawn upmixer, with 72 fF of its own lo wiring on each side, the taper's pfets at 2.4 times the nfets left lo_p peaking at 1.30 to 1.37 V at ss_cold. Pfets at 3.3 times the nfets in every taper stage reached 94% of vdd at ss_cold and 97% at ss_hot for 1.2 mA more at tt, but in the whole chain's DC test at tt some quadrant-2 readings fell between the two states, so D(0.25) halved and dc_step_ratio read 2.41. Not kept; the row limiter_output_level and the row startup, whose bench checks lo_p above 1.4 V, stand in the pending list.
+
 **Stage currents cut by a third.** 4 um stages on 5 kohm loads saved 0.6 mA at tt but left ss_cold with 2 cycles of 16 over 6 ns. Not kept.
 
 **One subcircuit a stage.** The gain stages are one parameterised subcircuit, limiter_gain, and the stability bench probes each of the twelve loops through it; ngspice reads `$loop.vprobe` as one variable name, so the bench builds the probe names from variables of their own.
