@@ -84,7 +84,8 @@ and the part stands on the pending list (``signoff/pending``).
      - medium
      - Open. A feed coil resonated at the drain with a series coil, a DC block and a shunt MIM at rf_out made the
        drain swing 0.84 of the load; the shunt-tuned gate of S7 then needed the gain back, and the retuned load
-       without the shunt MIM makes the drain swing 1.35 times the load. Compression at ss_hot is +3.03 dBm.
+       without the shunt MIM makes the drain swing 1.35 times the load. A 336 um cascode raised compression at
+       ss_hot from +3.03 to +4.75 dBm.
      - ``compression`` at ss_hot (stretch row at +6 dBm unmet); row driver_gain_change.
    * - S4
      - Raising test_en with lo_i_p stopped high releases the reset and opens the clock gate together, so the
@@ -281,7 +282,7 @@ decks:
    * - G9
      - A taper into 0.6 pF of upmixer gates puts the limiter near 12.5 mA and the chip near 66 to 67 mW.
      - medium
-     - Confirmed and worse: 13.6 mA in the limiter and 78 mW at tt (F2).
+     - Confirmed and worse: 14.4 mA in the limiter and 78.0 mW at tt (F2).
      - Row power, pending.
    * - G10
      - With both pins of a pair high and no mismatch, releasing force leaves the latch undecided: both phases

@@ -22,49 +22,67 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 ## Results
 
-Figures from one whole `signoff run signoff/trilevel_tx.toml` of commit ed77f52 on 2026-12-20, on the schematic netlists with estimated wire loads (no layout yet). The `.ci/run` of commit f729d2e, the same circuits in a clean clone, gave the same values to the last digit and ended SIGNOFF OPEN. Each cell is the worst over that corner's five fixed-seed mismatch samples where the row has them. Rows marked pending stand in `signoff/pending` with their reasons. The slow corners fail because the LO buffer's phases reach only about 1.4 V at 35% duty there, so the limiter receives about 12 mV and does not limit (Design notes, lo_buffer and limiter).
+Figures from one whole `signoff run signoff/trilevel_tx.toml` of commit 07d0f00 on 2026-12-21, the last change of
+the circuits; the commits after it change documents and the pending list only. Rows marked "extracted core" ran
+with the drawn phase_modulator and upmixer from their Magic extraction (fingers merged) and every other block as its
+schematic; rows marked "schematic" ran on benches without the core. Each cell is the worst over that corner's five
+fixed-seed mismatch samples where the row has them. Rows marked pending stand in `signoff/pending` with their
+reasons; the slow corners now work, and the open rows are power, the DC test's agreement, settling, start-up at
+ss_cold and the trim's lever (design notes).
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.37 |  |  |  | met |
-| full_level | ≥ -3 | dBm | 1.37 | -17.25 | -8.936 | 3.595 | pending |
-| power | ≤ 70 | mW | 69.28 |  |  |  | met |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.017 | 5.812 | 0.7843 | 0.9473 | pending |
-| ab_untrimmed | reported |  | 0.998 | 5.619 | 0.768 | 0.9418 | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.03578 | 4.848 | 0.1772 | 0.02343 | pending |
-| sideband | ≤ -28 | dBc | -31.4 | 5.19 | -0.3356 | -32.9 | pending |
-| carrier_leakage | ≤ -30 | dBc | -57.69 | -2.402 | -16.45 | -41.21 | pending |
-| settling | ≤ 1.2 | ns |  | 1.915 |  |  | pending |
-| compression | ≥ 3 | dBm |  |  | 3.033 |  | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 3.033 |  | stretch |
-| limiter_stability | ≥ 45 | deg | 79.19 | 108.4 | 74.77 | 86.93 | met |
-| startup | ≥ 1 |  | 1 | 0 | 0 | 1 | pending |
-| model_agreement | ≤ 2 | dB | | | | | pending, not built |
-| evm | ≤ 4 | % | | | | | pending, not built |
-| logic_bench | ≤ 0 |  | | | | | pending, not built |
-| logic_reset | ≤ 0 |  | | | | | pending, not built |
-| logic_violations | ≤ 0 |  | | | | | pending, not built |
-| logic_slack_slow | ≥ 0 | ns | | | | | pending, not built |
-| logic_slack_fast | ≥ 0 | ns | | | | | pending, not built |
-| pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | met |
-| env_switch_resistance | ≤ 10 | ohm | 4.866 | 7.522 | 9.571 | 2.727 | met |
-| iq_gap_rf | ≥ 0 | ps | 7.72 | 43.94 | 40.49 | 4.629 | met |
-| iq_gap_test | ≥ 0 | ps | 5.086 | 19.46 | 13.09 | 4.199 | met |
-| test_bias_shift | ≤ 1 | mV | 21.55 | 0.7977 | 47.09 | 7.911 | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.05224 | 4.136 | 2.662 | 0.09738 | pending |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.453 | 2.111 | 1.89 | 6.63 | pending |
-| trim_code_inside | ≥ 1 ≤ 14 |  | 1 | 0 | 0 | 15 | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.967 | 1.928 | 1.919 | 1.953 | met |
-| d2s_lift_headroom | ≥ 0.2 | V | 0.5848 | 0.4547 | 0.5649 | 0.6152 | met |
-| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | met |
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| full_level_typical | ≥ -3 | dBm | 1.746 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.746 | -0.6179 | -1.878 | 4.108 | extracted core | met |
+| power | ≤ 70 | mW | 77.96 |  |  |  | extracted core | pending |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.04 | 0.9238 | 1.046 | 0.9466 | extracted core | met |
+| ab_untrimmed | reported |  | 1.014 | 0.9023 | 1.003 | 0.9485 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.05913 | 0.01603 | 0.1166 | 0.007182 | extracted core | pending |
+| sideband | ≤ -28 | dBc | -38.07 | -28.9 | -32.32 | -32.81 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -44 | -36.01 | -41.05 | -37.91 | extracted core | met |
+| settling | ≤ 1.2 | ns |  | 1.915 |  |  | extracted core | pending |
+| compression | ≥ 3 | dBm |  |  | 4.755 |  | extracted core | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 4.755 |  | extracted core | stretch |
+| limiter_stability | ≥ 45 | deg | 85.11 | 111.5 | 83.32 | 92.02 | extracted core | met |
+| startup | ≥ 1 |  | 1 | 0 | 1 | 1 | extracted core | pending |
+| model_agreement | ≤ 2 | dB | | | | | | pending, not built |
+| evm | ≤ 4 | % | | | | | | stretch, not built |
+| logic_bench | ≤ 0 |  | | | | | | pending, not built |
+| logic_reset | ≤ 0 |  | | | | | | pending, not built |
+| logic_violations | ≤ 0 |  | | | | | | pending, not built |
+| logic_slack_slow | ≥ 0 | ns | | | | | | pending, not built |
+| logic_slack_fast | ≥ 0 | ns | | | | | | pending, not built |
+| pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
+| env_switch_resistance | ≤ 10 | ohm | 4.866 | 7.522 | 9.571 | 2.727 | extracted core | met |
+| lo_gap | ≥ 0 | ps | 5.224 | 19.76 | 13.53 | 1.88 | schematic | met |
+| lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
+| iq_gap_rf | ≥ 0 | ps | 9.139 | 23.55 | 19.15 | 4.263 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 8.996 | 20.33 | 16.76 | 4.114 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 4.004 | 0.939 | 7.478 | 3.393 | extracted core | pending |
+| driver_gain_change | ≤ 0.15 | dB | 0.01865 | 0.07644 | 0.021 | 0.09275 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.04 | 3.875 | 3.82 | 4.211 | schematic | met |
+| trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.915 | 1.919 | 1.948 | extracted core | met |
+| d2s_lift_headroom | ≥ 0.2 | V | 0.599 | 0.4874 | 0.381 | 0.8212 | schematic | met |
+| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
+| limiter_swing | ≥ 0.9 |  | 1.021 | 0.9937 | 0.9676 | 1.021 | extracted core | met |
+| limiter_output_level | ≥ 0.9 |  | 0.9762 | 0.7766 | 0.8568 | 1.011 | extracted core | pending |
+| limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 24.11 | 47.96 | 28.77 | 19.58 | schematic | pending |
+| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.36 | 78.83 | schematic | met |
+| bias_reference_loop | ≤ -3 | dB | -3.993 | -4.341 | -3.937 | -4.107 | schematic | met |
+| driver_reference_loop | ≤ -3 | dB | -3.205 | -3.666 | -3.257 | -3.252 | schematic | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.356 | 1.274 | 1.217 | 1.47 | extracted core | met |
 
-The rows d2s_lift_headroom and test_entry, which keep cases S2 and S4 of the design review, were added after that run; their figures are from the `.ci/run` of the commit that added them.
-
-The stability bench now feeds the limiter through the package's 1 nH with the LO domain's decoupling; its row above comes from `signoff sim signoff/trilevel_tx.toml stability` at the four corners on the commit that made that change; the worst loop, at ss_hot, moved from 74.3 to 74.8 degrees.
+The drawn core's own configurations, `signoff/phase_modulator.toml` and `signoff/upmixer.toml`, end SIGNOFF PASS:
+zero DRC errors in Magic and KLayout, an LVS match, and the branch resistance (283.3 ohm) and env-side switch
+resistance (9.57 ohm) at ss_hot on the extraction. The planted faults are caught: two LO routes swapped in one
+modulator branch, by LVS, and two trim bits swapped in the tree, by d2s_current.
 
 ![Three-level output at tt](doc/chain_output.png)
 
-The chain bench at tt: the env source's seeded three-level stream and the carrier at rf_out with its demodulated amplitude.
+The chain bench at tt (first cut, before the slow-corner rebuild): the env source's seeded three-level stream and the
+carrier at rf_out with its demodulated amplitude.
 
 ## Use
 

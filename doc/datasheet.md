@@ -91,63 +91,127 @@ procedure is:
 
 ## Results
 
-Figures from the whole `signoff run` of 2026-12-20 (commit ed77f52, and the same to the last digit in the clean-clone `.ci/run` of commit f729d2e, which ended SIGNOFF OPEN), on the schematic netlists with estimated wire loads; the worst over five fixed-seed mismatch samples where a row has them. The slow corners fail: at ss_cold and ss_hot the LO buffer's phases reach about 1.4 V at 35% duty, the modulator gives the limiter about 12 mV, and the limiter does not limit, so every figure there that rests on the carrier is invalid.
+Figures from the whole `signoff run signoff/trilevel_tx.toml` of commit 07d0f00 on 2026-12-21. "Extracted core"
+marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic extraction, with each device's
+fingers merged, and every other block as its schematic; "schematic" marks benches without the core. Each cell is the
+worst over that corner's five fixed-seed mismatch samples where the row has them.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.37 |  |  |  | met |
-| full_level | ≥ -3 | dBm | 1.37 | -17.25 | -8.936 | 3.595 | pending |
-| power | ≤ 70 | mW | 69.28 |  |  |  | met |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.017 | 5.812 | 0.7843 | 0.9473 | pending |
-| ab_untrimmed | reported |  | 0.998 | 5.619 | 0.768 | 0.9418 | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.03578 | 4.848 | 0.1772 | 0.02343 | pending |
-| sideband | ≤ -28 | dBc | -31.4 | 5.19 | -0.3356 | -32.9 | pending |
-| carrier_leakage | ≤ -30 | dBc | -57.69 | -2.402 | -16.45 | -41.21 | pending |
-| settling | ≤ 1.2 | ns |  | 1.915 |  |  | pending |
-| compression | ≥ 3 | dBm |  |  | 3.033 |  | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 3.033 |  | stretch |
-| limiter_stability | ≥ 45 | deg | 79.19 | 108.4 | 74.77 | 86.93 | met |
-| startup | ≥ 1 |  | 1 | 0 | 0 | 1 | pending |
-| model_agreement | ≤ 2 | dB | | | | | pending, not built |
-| evm | ≤ 4 | % | | | | | pending, not built |
-| logic_bench | ≤ 0 |  | | | | | pending, not built |
-| logic_reset | ≤ 0 |  | | | | | pending, not built |
-| logic_violations | ≤ 0 |  | | | | | pending, not built |
-| logic_slack_slow | ≥ 0 | ns | | | | | pending, not built |
-| logic_slack_fast | ≥ 0 | ns | | | | | pending, not built |
-| pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | met |
-| env_switch_resistance | ≤ 10 | ohm | 4.866 | 7.522 | 9.571 | 2.727 | met |
-| iq_gap_rf | ≥ 0 | ps | 7.72 | 43.94 | 40.49 | 4.629 | met |
-| iq_gap_test | ≥ 0 | ps | 5.086 | 19.46 | 13.09 | 4.199 | met |
-| test_bias_shift | ≤ 1 | mV | 21.55 | 0.7977 | 47.09 | 7.911 | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.05224 | 4.136 | 2.662 | 0.09738 | pending |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.453 | 2.111 | 1.89 | 6.63 | pending |
-| trim_code_inside | ≥ 1 ≤ 14 |  | 1 | 0 | 0 | 15 | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.967 | 1.928 | 1.919 | 1.953 | met |
-| d2s_lift_headroom | ≥ 0.2 | V | 0.5848 | 0.4547 | 0.5649 | 0.6152 | met |
-| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | met |
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| full_level_typical | ≥ -3 | dBm | 1.746 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.746 | -0.6179 | -1.878 | 4.108 | extracted core | met |
+| power | ≤ 70 | mW | 77.96 |  |  |  | extracted core | pending |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.04 | 0.9238 | 1.046 | 0.9466 | extracted core | met |
+| ab_untrimmed | reported |  | 1.014 | 0.9023 | 1.003 | 0.9485 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.05913 | 0.01603 | 0.1166 | 0.007182 | extracted core | pending |
+| sideband | ≤ -28 | dBc | -38.07 | -28.9 | -32.32 | -32.81 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -44 | -36.01 | -41.05 | -37.91 | extracted core | met |
+| settling | ≤ 1.2 | ns |  | 1.915 |  |  | extracted core | pending |
+| compression | ≥ 3 | dBm |  |  | 4.755 |  | extracted core | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 4.755 |  | extracted core | stretch |
+| limiter_stability | ≥ 45 | deg | 85.11 | 111.5 | 83.32 | 92.02 | extracted core | met |
+| startup | ≥ 1 |  | 1 | 0 | 1 | 1 | extracted core | pending |
+| model_agreement | ≤ 2 | dB | | | | | | pending, not built |
+| evm | ≤ 4 | % | | | | | | stretch, not built |
+| logic_bench | ≤ 0 |  | | | | | | pending, not built |
+| logic_reset | ≤ 0 |  | | | | | | pending, not built |
+| logic_violations | ≤ 0 |  | | | | | | pending, not built |
+| logic_slack_slow | ≥ 0 | ns | | | | | | pending, not built |
+| logic_slack_fast | ≥ 0 | ns | | | | | | pending, not built |
+| pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
+| env_switch_resistance | ≤ 10 | ohm | 4.866 | 7.522 | 9.571 | 2.727 | extracted core | met |
+| lo_gap | ≥ 0 | ps | 5.224 | 19.76 | 13.53 | 1.88 | schematic | met |
+| lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
+| iq_gap_rf | ≥ 0 | ps | 9.139 | 23.55 | 19.15 | 4.263 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 8.996 | 20.33 | 16.76 | 4.114 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 4.004 | 0.939 | 7.478 | 3.393 | extracted core | pending |
+| driver_gain_change | ≤ 0.15 | dB | 0.01865 | 0.07644 | 0.021 | 0.09275 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.04 | 3.875 | 3.82 | 4.211 | schematic | met |
+| trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.915 | 1.919 | 1.948 | extracted core | met |
+| d2s_lift_headroom | ≥ 0.2 | V | 0.599 | 0.4874 | 0.381 | 0.8212 | schematic | met |
+| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
+| limiter_swing | ≥ 0.9 |  | 1.021 | 0.9937 | 0.9676 | 1.021 | extracted core | met |
+| limiter_output_level | ≥ 0.9 |  | 0.9762 | 0.7766 | 0.8568 | 1.011 | extracted core | pending |
+| limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 24.11 | 47.96 | 28.77 | 19.58 | schematic | pending |
+| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.36 | 78.83 | schematic | met |
+| bias_reference_loop | ≤ -3 | dB | -3.993 | -4.341 | -3.937 | -4.107 | schematic | met |
+| driver_reference_loop | ≤ -3 | dB | -3.205 | -3.666 | -3.257 | -3.252 | schematic | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.356 | 1.274 | 1.217 | 1.47 | extracted core | met |
 
-The rows d2s_lift_headroom and test_entry, which keep cases S2 and S4 of the design review, were added after that run; their figures are from the `.ci/run` of the commit that added them.
+## Power
 
-The stability bench now feeds the limiter through the package's 1 nH with the LO domain's decoupling; its row above comes from `signoff sim signoff/trilevel_tx.toml stability` at the four corners on the commit that made that change; the worst loop, at ss_hot, moved from 74.3 to 74.8 degrees.
+The supply currents at tt, from the same run's chain bench (the stream and the rotating phase running) and from the
+block benches at code 8:
+
+| Domain or block | Current at tt | Bench |
+|---|---|---|
+| vdd, LO domain | 20.2 mA | chain |
+| lo_buffer, with the modulator's switch-gate charge | 6.4 mA | lo_buffer_tb |
+| limiter, into the upmixer's gates and wiring | 14.4 mA | limiter_tb |
+| vdda, RF domain | 23.1 mA | chain |
+| driver | 14.6 mA | driver_tb (`signoff sim`, tt) |
+| d2s at zero envelope | 4.0 mA | trim_bias_tb |
+| trim_bias | 0.97 mA | trim_bias_tb |
+
+The D2S's stack current rises with the envelope's common mode, which both quad outputs carry: from 4.1 mA at zero
+to 7.0 mA at mid level and 11.4 mA at full level at tt in a scratch deck of the quad, D2S and driver (first lift
+pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 78.0 mW at tt
+against 70 mW; the row stands in the pending list.
+
+The 10 ohm rule on the env-side switches is kept. Halving the upmixer would lower the limiter's current by about a
+third, but the env-side switch would reach about 19 ohm at ss_hot; its measured cost to A/B was not run.
+
+## Crossings
+
+The crossings of the specification's ranges that the locked corners leave out ran once outside CI
+(`make crossings`, signoff run of benches/crossings.toml on commit 07d0f00), each block on its shortest bench:
+ss at -40 C and 1.98 V with res and cap high (ss_cold_high), ff at 125 C and 1.62 V with res and cap low
+(ff_hot_low), ss at -40 C and 1.62 V with res and cap low (ss_passives_low), and ff at -40 C and 1.98 V with res and
+cap high (ff_passives_high).
+
+| Row | Limit | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| lo_gap | ≥ 0 ps | 4.318 | 19.03 | 24.86 | 3.644 |
+| lo_phase_level | ≥ 0.9 | 1.044 | 1.031 | 1.015 | 1.041 |
+| limiter_swing | ≥ 0.9 | 1.025 | 0.9452 | 0.9754 | 1.02 |
+| limiter_cycles | ≤ 0 | 0 | 0 | 0 | 0 |
+| pm_switch_resistance | ≤ 300 ohm | 101.5 | 258.2 | 236.9 | 75.45 |
+| env_switch_resistance | ≤ 10 ohm | 3.65 | 8.896 | 7.522 | 2.727 |
+| d2s_current | 3.2 to 4.8 mA | 4.178 | 3.596 | 5.593 | 2.85 |
+| bias_startup | ≤ 30 ns | 28.87 | 19.78 | 28.1 | 32.22 |
+| driver_reference_loop | ≤ -3 dB | -3.634 | -3.483 | -3.454 | -3.881 |
+| compression | ≥ 3 dBm | 6.465 | 5.93 | 6.778 | 5.908 |
+
+Every block works at every crossing. Two rows miss there and are listed as open design cases: the D2S current at
+code 8 spreads to 5.59 mA with ss devices and low resistors and to 2.85 mA with ff devices and high resistors, since
+the reference's constant-gm and Vgs/R shares both follow the resistor, and trim_bias takes 32.2 ns to start with ff
+devices and high resistors and capacitors. The mismatch samples run only at the four locked corners.
 
 ## Run time
 
-The whole `signoff run` of 2026-12-20 (commit ed77f52) took 33.5 minutes on 8 cores and 217 minutes of one core
-(the whole `.ci/run` of commit f729d2e, 41 minutes),
-counted bench by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec`:
+The whole `signoff run` of commit 07d0f00 took 32.4 minutes on 8 cores and 249 minutes of one core, counted bench
+by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec`:
 
 | Bench | Runs | Minutes of one core |
 |---|---|---|
-| sideband | 20 | 119.9 |
-| startup | 4 | 37.9 |
-| abtrim | 4 | 26.1 |
-| leakage | 20 | 17.7 |
-| chain | 4 | 12.3 |
-| settling | 1 | 1.7 |
+| sideband | 20 | 152.8 |
+| abtrim | 4 | 36.4 |
+| chain | 4 | 18.0 |
+| leakage | 20 | 15.8 |
+| startup | 4 | 10.3 |
+| lo_buffer_tb | 20 | 6.1 |
+| trim_bias_tb | 4 | 3.1 |
+| lo_buffer_test_tb | 4 | 2.8 |
+| limiter_tb | 4 | 1.5 |
+| settling | 1 | 1.4 |
 | compression | 1 | 1.3 |
-| stability, trim_bias_tb, pm_switch | 12 | 0.3 |
-| all | 66 | 217.2 |
+| stability | 4 | 0.1 |
+| bias_stability | 4 | 0.1 |
+| driver_loop | 4 | 0.1 |
+| pm_switch | 4 | 0.1 |
+| all | 102 | 249.9 |
 
-The sideband bench's twenty 120 ns runs take more than half, and the startup bench's 250 ns runs are long because
-the driver's constant-gm reference needs 100 to 200 ns to reach its current.
+The sideband bench's twenty 120 ns runs take more than half. The whole `.ci/run` adds the two drawn cells'
+configurations, about half a minute, and the set-up, so it runs over the 30 minutes aimed at on 8 cores.

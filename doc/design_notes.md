@@ -48,7 +48,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Source-coupled stages tried and not kept.** Five source-coupled nfet pairs on res_high_po loads with a filtered local rail gave about 1.8 a stage at 2.6 GHz at ss_cold; a cross-coupled DCVS converter after them latched at tt, and a resistor-loaded converter behind a threshold-tracking level shift passed only 0.27 of a static difference, so the DC test failed at every corner and neither slow corner switched. No part of it was kept.
 
-**Dropped cycles at ss_cold with the new buffer.** With the rebuilt buffer the modulator gives the limiter about 80 mV peak to peak at ss_cold against 177 mV at tt, and the four nfet stages and the self-biased stage left 8 of 16 cycles at lo_p over 6 ns; stronger taper pfets made it 4 of 16. Cause: the self-biased stage's input, through a 50 fF MIM, saw under half of vdd at ss_cold, so its output did not reach the rails and the slow first taper stage swallowed pulses. Fix: a fifth gain stage and a 0.16 pF MIM into the self-biased stage; no cycle is missed at any corner and the first taper inverter sees 0.98 to 1.02 of vdd (limiter_tb). The limiter draws 13.6 mA at tt.
+**Dropped cycles at ss_cold with the new buffer.** With the rebuilt buffer the modulator gives the limiter about 80 mV peak to peak at ss_cold against 177 mV at tt, and the four nfet stages and the self-biased stage left 8 of 16 cycles at lo_p over 6 ns; stronger taper pfets made it 4 of 16. Cause: the self-biased stage's input, through a 50 fF MIM, saw under half of vdd at ss_cold, so its output did not reach the rails and the slow first taper stage swallowed pulses. Fix: a fifth gain stage and a 0.16 pF MIM into the self-biased stage; no cycle is missed at any corner and the first taper inverter sees 0.97 to 1.02 of vdd (limiter_tb). The limiter draws 14.4 mA at tt into the drawn upmixer.
 
 **lo_p at 81% of vdd at ss_cold.** Into the drawn upmixer, with 72 fF of its own lo wiring on each side, the taper's pfets at 2.4 times the nfets left lo_p peaking at 1.30 to 1.37 V at ss_cold. Pfets at 3.3 times the nfets in every taper stage reached 94% of vdd at ss_cold and 97% at ss_hot for 1.2 mA more at tt, but in the whole chain's DC test at tt some quadrant-2 readings fell between the two states, so D(0.25) halved and dc_step_ratio read 2.41. Not kept; the row limiter_output_level and the row startup, whose bench checks lo_p above 1.4 V, stand in the pending list.
 
@@ -132,7 +132,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **A half-size output leg sat 17 mV high.** A 2.35 um diode fed by a 30 um pfet sat above the 4.7 um reference through the narrow-width effect, and the stage drew 1.3 mA more at tt. Fix: the leg is a full copy of the reference branch.
 
-**Cascode gate below vdda made compression worse.** A divider putting the cascode gate at 0.78 or 0.83 of vdda gave -1.7 dBm at ss_hot against +3.0 with it at vdda. Cause: at the current peak the main device's drain, the cascode's source, fell under its own overdrive, so the main device, not the cascode, went into triode. Fix: the cascode gate stays at vdda and the cascode is widened from 224 to 336 um, so its Vgs at the current peak leaves the main device more room: +3.65 dBm at ss_hot (compression scratch deck). The largest |Vds| or |Vgd| of either device over the chain's stream is 1.41 V at ff_cold (row driver_device_voltage).
+**Cascode gate below vdda made compression worse.** A divider putting the cascode gate at 0.78 or 0.83 of vdda gave -1.7 dBm at ss_hot against +3.0 with it at vdda. Cause: at the current peak the main device's drain, the cascode's source, fell under its own overdrive, so the main device, not the cascode, went into triode. Fix: the cascode gate stays at vdda and the cascode is widened from 224 to 336 um, so its Vgs at the current peak leaves the main device more room: +3.65 dBm at ss_hot on the compression scratch deck, and 4.75 dBm in the whole run with the 5.3 nH gate coil. The largest |Vds| or |Vgd| of either device over the chain's stream is 1.47 V at ff_cold (row driver_device_voltage).
 
 **Envelope steps overshoot 13%.** The gate tank resonates near 2.1 GHz with Cgs and the input capacitor, so the carrier sits on its slope and the envelope sees a complex pole. Three attempts, none kept: the tank centred at 2.6 GHz (3.9 nH) with 130 to 200 ohm across it settled in 1.32 to 1.45 ns at ss_cold with the quad driven from 10 ohm, but the D2S then saw 74 ohm instead of 470; 300 ohm across the original tank settled in 1.13 ns on that deck and 1.37 ns in the whole chain at ss_cold, but cost 1 dB of gain and left compression at +3.15 dBm at ss_hot; 400 and 500 ohm settled in 1.17 and 1.19 ns on that deck for +3.26 and +3.33 dBm. The row settling stays pending.
 
@@ -150,7 +150,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Supply ring near 0.8 GHz.** The package's 1 nH against about 41 pF of plain decoupling rang with a Q near 10: vdda swung 110 mV for several nanoseconds after each operating point and the RF bias taps followed it, and on vdd the limiter's resistor loads passed it on as common mode. Fix: each domain has a second 36 pF behind 5 ohm of res_high_po, about the ring's characteristic impedance.
 
-**Power over 70 mW after the slow-corner fixes.** The rebuilt LO buffer draws 6.1 mA against 4.4, the limiter's fifth stage 0.6 mA more, and the D2S is now centred at 4.1 mA at code 8; the D2S stack current rises with the envelope's common mode to 7.0 mA at mid level and 11.4 mA at full level at tt (scratch deck of the quad, D2S and driver), so the chain draws 77 mW at tt. The upmixer gates, which most of the limiter's current charges, cannot shrink while env_switch_resistance holds them at 10 ohm. Not fixed; the row power stands in the pending list with its figure.
+**Power over 70 mW after the slow-corner fixes.** The rebuilt LO buffer draws 6.1 mA against 4.4, the limiter's fifth stage 0.6 mA more, and the D2S is now centred at 4.1 mA at code 8; the D2S stack current rises with the envelope's common mode to 7.0 mA at mid level and 11.4 mA at full level at tt (scratch deck of the quad, D2S and driver), so the chain draws 78.0 mW at tt. The upmixer gates, which most of the limiter's current charges, cannot shrink while env_switch_resistance holds them at 10 ohm. Not fixed; the row power stands in the pending list with its figure.
 
 ## switch core layout
 
