@@ -22,12 +22,13 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 ## Results
 
-Figures from one whole `signoff run signoff/trilevel_tx.toml` of commit 07d0f00 on 2026-12-21, the last change of
-the circuits; the commit after it changes documents, the pending list and the Makefile's chain target only. Rows
-marked "extracted core" ran with the drawn phase_modulator and upmixer from their Magic extraction (fingers merged)
-and every other block as its schematic; rows marked "schematic" ran on benches without the core. Each cell is the
-worst over that corner's five fixed-seed mismatch samples where the row has them. Rows marked pending stand in
-`signoff/pending` with their reasons; the slow corners now work, and the open rows are power, the DC test's
+Figures from one whole `signoff run signoff/trilevel_tx.toml` of commit 07d0f00 on 2026-12-21. The clean-clone
+`.ci/run` of commit 78da58a (HOME empty, 29.7 minutes on 8 cores, SIGNOFF OPEN, exit 0), whose only circuit change
+since draws the trim bit drivers as one subcircuit of the same devices, gave the same figures to the last digit.
+Rows marked "extracted core" ran with the drawn phase_modulator and upmixer from their Magic extraction (fingers
+merged) and every other block as its schematic; rows marked "schematic" ran on benches without the core. Each cell
+is the worst over that corner's five fixed-seed mismatch samples where the row has them. Rows marked pending stand
+in `signoff/pending` with their reasons; the slow corners now work, and the open rows are power, the DC test's
 agreement, settling, start-up at ss_cold and the trim's lever (design notes).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |

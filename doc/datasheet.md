@@ -91,7 +91,8 @@ procedure is:
 
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` of commit 07d0f00 on 2026-12-21. "Extracted core"
+Figures from the whole `signoff run signoff/trilevel_tx.toml` of commit 07d0f00 on 2026-12-21, and the same to the
+last digit in the clean-clone `.ci/run` of commit 78da58a (29.7 minutes on 8 cores, SIGNOFF OPEN). "Extracted core"
 marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic extraction, with each device's
 fingers merged, and every other block as its schematic; "schematic" marks benches without the core. Each cell is the
 worst over that corner's five fixed-seed mismatch samples where the row has them.
@@ -213,5 +214,6 @@ by bench from its run folders by `python3 tools/bench_times.py build/signoff/tri
 | pm_switch | 4 | 0.1 |
 | all | 102 | 249.9 |
 
-The sideband bench's twenty 120 ns runs take more than half. The whole `.ci/run` adds the two drawn cells'
-configurations, about half a minute, and the set-up, so it runs over the 30 minutes aimed at on 8 cores.
+The sideband bench's twenty 120 ns runs take more than half. The clean-clone `.ci/run` of commit 78da58a, with the two drawn cells'
+configurations and the set-up, took 29.7 minutes on 8 cores and 221 minutes of one core, just inside the 30 minutes
+aimed at; a machine with 2 cores would take about two hours, at the cut.
