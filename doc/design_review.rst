@@ -157,14 +157,14 @@ covers it:
    * - F3
      - The trim taps move 21.6 mV at tt and 47 mV at ss_hot between RF mode and the DC test.
      - high
-     - At block level, with the quad's gates at 2.6 GHz against static, the taps move under 0.01 mV, so the
-       followers are not the cause. The taps now start within 30 ns and the driver's gate feed within 50 ns, so
-       abtrim's samples no longer fall on an unsettled bias.
+     - Not fixed. At block level, with the quad's gates at 2.6 GHz against static, the taps move under 0.01 mV, so
+       the followers are not the cause. With the rebuilt trim_bias and the driver's faster gate feed the whole
+       chain's shift fell to 7.5 mV at ss_hot and 4.0 mV at tt; its cause is not found.
      - Row test_bias_shift (``abtrim``, four corners).
    * - F4
      - tt picks trim code 1 and ff_cold code 15; the D2S current spreads from 1.89 to 6.63 mA.
      - medium
-     - Replica of the whole CS-CD stack, string current from constant gm less a Vgs/R share: 3.85 to 4.29 mA at
+     - Replica of the whole CS-CD stack, string current from constant gm less a Vgs/R share: 3.82 to 4.21 mA at
        code 8. The trim's lever on A/B is 0.03 to 0.05 over the codes, so the code search still ends at an end
        code at some corners.
      - Rows d2s_current, trim_code_inside, ab_trimmed (``abtrim``, ``trim_bias_tb``).

@@ -112,13 +112,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Replica ratio over corners.** I_D2S / I_replica spread from 83 to 138, because the replica's drain sat at the string's foot, 0.1 to 0.15 V below the D2S output, and the w=4.5 replica was in another model bin than the w=450 D2S devices (the bins split at w=7 um). Fix: the replica is a 1/60 copy of the whole CS-CD stack with w=7.5 devices and its gates from copies of both dividers; the ratio is 68.3 to 69.8 at every corner.
 
-**Reference spread.** A constant-gm core alone gave 0.63 of tt's current at ss_cold. Fix: the replica current is the Vgs/R current of a diode, taken as the core current less the diode current outside the loop; it spreads 0.93 to 1.10 of tt. D2S current at code 8 is now 3.85 to 4.29 mA over corners, against 1.89 to 6.63 before.
+**Reference spread.** A constant-gm core alone gave 0.63 of tt's current at ss_cold. Fix: the replica current is the Vgs/R current of a diode, taken as the core current less the diode current outside the loop; it spreads 0.93 to 1.10 of tt. D2S current at code 8 is now 3.82 to 4.21 mA over corners in the whole run, against 1.89 to 6.63 before.
 
 **A Vgs/R share across the core diode did not start.** With a resistor across the constant-gm diode the zero-current state stayed stable, and the kick held the core at a point it drove itself. Fix: the share is made in a separate diode and subtracted from a second feed.
 
 **String lifted at power-up.** The tree's pfet pass gates coupled the vdda ramp into the string through their junctions, so tap 8 reached 1.2 V and the taps overshot to 1.7 V. The taps sit at 0.2 to 0.4 V, where pfets do not conduct anyway, so the tree is nfet-only.
 
-**Taps took 50 to 90 ns to start.** The core's mirror node carried 2.8 pF and the wake node took 10 ns to rise, and the 18k CD divider against 1.9 pF took 11 ns a time constant. Fix: l=0.5 mirror pfets (0.7 pF), 50 fF from wake to vdda so the kick acts from the ramp, and a 7.2k over 3.0k CD divider with about 210 uA of lift; the taps, lift_bias and D2S gates stay within 1% from 22 to 29 ns after the ramp (trim_bias_tb).
+**Taps took 50 to 90 ns to start.** The core's mirror node carried 2.8 pF and the wake node took 10 ns to rise, and the 18k CD divider against 1.9 pF took 11 ns a time constant. Fix: l=0.5 mirror pfets (0.7 pF), 50 fF from wake to vdda so the kick acts from the ramp, and a 7.2k over 3.0k CD divider with about 210 uA of lift; the taps, lift_bias and D2S gates stayed within 1% from 22 to 29 ns after the ramp (trim_bias_tb) with the l=1 lift pfet.
+
+**D(0.5)/D(0.25) at 1.87 at ss_hot.** With the CD divider at 7.2k over 3.0k, the l=1 lift pfet's output resistance at 125 C loaded the divider, so the CD side's DC ratio fell to 0.305 against 0.342 on the CS side (gain match -10%) and dc_step_ratio read 1.87 in the whole run. Fix: the lift pfet at w=260, l=2 (and its replica at w=52, l=2): gain match -2.1% at ss_hot and +3.6% at tt (d2s_tb), dc_step_ratio 1.91 to 1.97, and ab_dc_error at ss_hot from 0.180 to 0.117. Its four times larger gate area on lift_bias slowed the start at ss_cold to 48 ns (row bias_startup, listed).
 
 **Trim has almost no lever on A/B.** Across the 16 codes the D2S current moves from about 2.3 to 6.3 mA, but A/B at the D2S output moves only 0.03 to 0.05 (d2s_tb: 1.036, 1.015 and 1.004 at codes 0, 8 and 15 at tt; 0.958 to 0.952 at ff_cold). A/B follows the envelope's common mode, which lifts the stack current 2.8 times at full level, more than the CS bias. Not fixed: the trim cannot reach 1 at ff_cold, and a wider string cannot make A/B cross 1 inside codes 1 to 14.
 
