@@ -150,7 +150,7 @@ covers it:
    * - F2
      - Power is 69.28 mW at tt, 1% under the limit, which leaves no current for F1.
      - high
-     - Not met. The fixes of F1 and F4 raise power (LO buffer 6.1 mA, limiter 13.6 mA, D2S centred at 4.1 mA,
+     - Not met. The fixes of F1 and F4 raise power (LO buffer 6.4 mA, limiter 14.4 mA, D2S centred at 4.0 mA,
        whose stack current rises to 11.4 mA at full envelope). The upmixer gates stay at 260 um because
        env_switch_resistance holds them at 10 ohm.
      - Row power (``chain`` at tt), pending with its figure.
@@ -265,8 +265,8 @@ decks:
      - A NAND2 latch in the 2.6 GHz path adds its own delay, about 4 times larger at ss_cold than at ff_cold:
        54 ps of gap at ss_cold with a 16/16 um NAND2 and a three-inverter taper.
      - high
-     - The NAND drives its partner and a 1/3 um inverter only, then five inverters taper by about 2: 18 to 25 ps at
-       ss_cold for 2 to 5 ps at ff_cold.
+     - The NAND drives its partner and a 1/3 um inverter only, then five inverters taper by about 2: 20 to 27 ps at
+       ss_cold for 1.9 to 5 ps at ff_cold in the whole run.
      - Rows lo_gap and lo_phase_level.
    * - G7
      - force_n changes only on a falling edge of lo_i_p, so entry would stall with the LO stopped.

@@ -32,7 +32,8 @@ sixteen-tap string hung on a replica of the common-source device.
 The LO buffer's interlock NAND pulls its x node low only while the partner's x is high, so the high states of a
 complementary pair of phases exclude each other in RF mode, in test mode and when the tester stops the LO with both
 pins of a pair high. The NAND drives only its partner and a 1 um inverter, which keeps its own delay, and so the gap,
-short: 18 to 25 ps at ss_cold and 2 to 5 ps at ff_cold with the LO's duty 1% off 50%.
+short: 20 to 27 ps at ss_cold and 1.9 to 5 ps at ff_cold over five mismatch samples with the LO's duty 1% off
+50% (row lo_gap).
 
 The switch core (phase_modulator and upmixer) is drawn by layout/switch_core.py and checked by Magic, netgen and
 KLayout. The whole chain simulates its Magic extraction, with each device's fingers merged into one instance by

@@ -16,11 +16,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Stacks and a weak keeper in the LO path.** The phases at ss_cold and ss_hot were still triangles peaking near 1.4 V after both sizing passes, while four plain inverters a phase switched the full swing at every corner. Fix: run, select and force moved to the static side (a transmission-gate input mux, open from the pin when run and force_n, from sel when not run and force_n, with a pull-down under force), so the 2.6 GHz path is one transmission gate, one interlock NAND2 and five inverters. The phases now peak at 1.02 to 1.05 of vdd at every corner (lo_buffer_tb, five samples).
 
-**Slow interlock behind a loaded NAND.** With the interlock NAND2 driving a 1.5/4 um inverter and a three-inverter taper, its own delay was 40 ps at ss_cold and 17 ps at ff_cold, and the ss_cold gap was 38 to 80 ps. The x node also overshot vdd by 0.3 to 0.4 V through the partner's gate overlap. Fix: the NAND drives a 1/3 um inverter and its partner only, and five inverters taper by about 2 to the switch gates, so the gap is 18 to 25 ps at ss_cold for 2 to 5 ps at ff_cold.
+**Slow interlock behind a loaded NAND.** With the interlock NAND2 driving a 1.5/4 um inverter and a three-inverter taper, its own delay was 40 ps at ss_cold and 17 ps at ff_cold, and the ss_cold gap was 38 to 80 ps. The x node also overshot vdd by 0.3 to 0.4 V through the partner's gate overlap. Fix: the NAND drives a 1/3 um inverter and its partner only, and five inverters taper by about 2 to the switch gates, so the gap is 20 to 27 ps at ss_cold for 1.9 to 5 ps at ff_cold (lo_buffer_tb, five samples, whole run).
 
 **Too small a first inverter.** A 1/3 um first inverter driving a 5/12 um second stage did not swing at ss_cold (93 ps gap, 0.69 of vdd). Fix: every stage's fan-out near 2 while the edges are slow.
 
-**Gap trim.** Weakening the last stage's nfet lowers the gap at ff_cold about 1.5 times less than at ss_cold, while the interlock's own delay scales about 2.4 times. Fix: the last stage's 16 um nfet sets the ff_cold margin, +2.1 ps in the worst of five samples with the LO 1% off 50%.
+**Gap trim.** Weakening the last stage's nfet lowers the gap at ff_cold about 1.5 times less than at ss_cold, while the interlock's own delay scales about 2.4 times. Fix: the last stage's 16 um nfet sets the ff_cold margin, +1.9 ps in the worst of five samples with the LO 1% off 50% (whole run).
 
 **Symmetric release.** With force_n released while both I pins are high and no mismatch, both I phases sat above vdd/2 for 1.56 ns at tt before the latch resolved (scratch deck at tt). Not fixed and listed (lo_symmetric_release): the sequencer releases force_n only with lo_i_p low, and a tester that stops the LO with both pins of a pair high gets it.
 
