@@ -8,6 +8,7 @@ trilevel_tx chain: seeded three-level stream, phase rotating at 10 MHz, trim 8
 .param rate = 10e6 phase = 0
 .include supplies.spice
 .include lo.spice
+.include baseband.spice
 .include signals.spice
 .include env_stream.spice
 vtrim3 trim3 0 {vdda}

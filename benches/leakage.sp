@@ -8,6 +8,7 @@ trilevel_tx leakage: carrier at zero envelope against full level, static phase
 .param rate = 0 phase = 0.3
 .include supplies.spice
 .include lo.spice
+.include baseband.spice
 .include signals.spice
 venv env_source 0 pwl(0 0 8n 0 8.1n 0.5)
 vtrim3 trim3 0 {vdda}

@@ -9,6 +9,7 @@ trilevel_tx settling: all six envelope steps at 522.24 MHz, static phase
 .param symbol = {1 / 522.24e6}
 .include supplies.spice
 .include lo.spice
+.include baseband.spice
 .include signals.spice
 * held levels 0, 0.25, 0.5 for the targets, then one symbol each of 0.25 0 0.5 0 0.25 0.5
 venv env_source 0 pwl(0 0 4.95n 0 5.05n 0.25 8.95n 0.25 9.05n 0.5

@@ -1,5 +1,3 @@
-.include baseband.spice
-
 * env from 50 ohm
 renv env_source env 50
 

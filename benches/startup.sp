@@ -15,6 +15,7 @@ lfeeda feeda vdda 1n
 * sources
 .param rate = 0 phase = 0.3
 .include lo.spice
+.include baseband.spice
 .include signals.spice
 venv env_source 0 0.5
 vtrim3 trim3 0 pwl(0 0 2n {vdda})

@@ -1,10 +1,10 @@
-import os
-import subprocess
 from pathlib import Path
 
 import numpy
 
 from . import dctest, phasor, timing, waveform
+from .deck import simulate
+from .deck import preamble as shared_preamble
 from .post import CARRIER, PHASES, SWITCH_ON, say
 
 LEVELS = (0.0, 0.25, 0.5)
@@ -72,27 +72,7 @@ def code_bits(code):
 
 
 def preamble(title):
-    root = Path.cwd()
-    # link the logic beside the deck, since ngspice lowers the case of a path in sim_args
-    link = Path(os.environ["SIGNOFF_DIR"]) / "sequencer.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(root / "build/sequencer.vvp")
-    cosim = (root / "cells/sequencer_cosim.spice").read_text().replace("$ROOT/build/sequencer.vvp", "./sequencer.vvp")
-    return [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-            f'.include "{root}/cells/trilevel_tx.spice"', cosim, f'.include "{root}/benches/supplies.spice"',
-            f".param rate = 0 phase = {PHASE}", f'.include "{root}/benches/signals.spice"']
-
-
-def simulate(name, lines):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).split("\n")
-              if line.lower().startswith("error") or "interrupted" in line or "Timestep too small" in line]
-    if done.returncode or failed:
-        raise SystemExit(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
-    return folder / f"{name}.txt"
+    return shared_preamble(title) + [f".param rate = 0 phase = {PHASE}", f'.include "{Path.cwd()}/benches/baseband.spice"']
 
 
 def trim_sources(levels):

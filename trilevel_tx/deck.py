@@ -1,0 +1,29 @@
+import os
+import subprocess
+from pathlib import Path
+
+
+def preamble(title):
+    """Title, kit header, netlist and the shared sources of a command bench's deck, without the baseband."""
+    root = Path.cwd()
+    # link the logic beside the deck, since ngspice lowers the case of a path in sim_args
+    link = Path(os.environ["SIGNOFF_DIR"]) / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(root / "build/sequencer.vvp")
+    cosim = (root / "cells/sequencer_cosim.spice").read_text().replace("$ROOT/build/sequencer.vvp", "./sequencer.vvp")
+    return [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+            f'.include "{root}/cells/trilevel_tx.spice"', cosim, f'.include "{root}/benches/supplies.spice"',
+            f'.include "{root}/benches/signals.spice"']
+
+
+def simulate(name, lines):
+    """Write name.sp into the run folder, run ngspice on it and return the path of name.txt."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).split("\n")
+              if line.lower().startswith("error") or "interrupted" in line or "Timestep too small" in line]
+    if done.returncode or failed:
+        raise SystemExit(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
+    return folder / f"{name}.txt"
