@@ -16,9 +16,9 @@ $(VENV)/ready: tools/setup.sh
 
 build: setup build/sequencer.vvp benches/env_stream.spice build/extracted/phase_modulator.merged.spice build/extracted/upmixer.merged.spice
 
-build/sequencer.vvp: rtl/sequencer.sv benches/sequencer_power_on.sv
+build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
-	iverilog -g2012 -s sequencer_power_on -o $@ $^
+	iverilog -g2012 -s sequencer -o $@ $^
 
 build/gds/phase_modulator.gds build/gds/upmixer.gds &: layout/switch_core.py | setup
 	$(PYTHON) layout/switch_core.py

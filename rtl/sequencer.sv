@@ -31,6 +31,13 @@ module sequencer (
   logic       step_clock;
   logic [3:0] step;
   logic [3:0] next_step;
+  logic       reset_n;
+
+  // reset
+  // Pass test_en through always_comb, which runs once at time zero after the flip-flop processes have
+  // started, so a test_en held low from power-up reaches their asynchronous reset in simulation as it does
+  // by level in silicon. It synthesises to a wire.
+  always_comb reset_n = test_en;
 
   // clock gate
   // The latch is transparent only while lo_i_p is low, so a test_en that rises with the LO stopped high
@@ -45,15 +52,15 @@ module sequencer (
   // step counter
   assign next_step = (step == LAST_STEP) ? step : step + 4'd1;
 
-  always_ff @(posedge step_clock or negedge test_en) begin
-    if (!test_en) step <= 4'd0;
+  always_ff @(posedge step_clock or negedge reset_n) begin
+    if (!reset_n) step <= 4'd0;
     else step <= next_step;
   end
 
   // registered outputs
   // Decode the next step into flip-flops, so a counter carry can never glitch a phase select.
-  always_ff @(posedge step_clock or negedge test_en) begin
-    if (!test_en) begin
+  always_ff @(posedge step_clock or negedge reset_n) begin
+    if (!reset_n) begin
       run <= 1'b1;
       sel <= 4'b0000;
     end else begin
@@ -76,8 +83,8 @@ module sequencer (
   // force on the falling edge
   // Release the exit force while lo_i_p is low. Released on the rising edge, it would arm both I chains
   // at once whenever the LO was stopped with lo_i_n high, and their non-overlap NANDs would race.
-  always_ff @(negedge step_clock or negedge test_en) begin
-    if (!test_en) force_n <= 1'b1;
+  always_ff @(negedge step_clock or negedge reset_n) begin
+    if (!reset_n) force_n <= 1'b1;
     else force_n <= !(step == 4'd1 || step == 4'd2 || step == 4'd10 || step == 4'd11);
   end
 

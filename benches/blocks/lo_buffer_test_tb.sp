@@ -59,9 +59,7 @@ rqp lo_qp lo_q_p 50
 rqn lo_qn lo_q_n 50
 
 * test enable
-* Start test_en high for 50 ps: Icarus sees no reset while test_en sits low from time zero, where the
-* silicon's level-held reset would act.
-vtest test 0 pwl(0 {vdd} 0.05n {vdd} 0.15n 0 2.25n 0 2.35n {vdd} 30.95n {vdd} 31.05n 0 34.45n 0 34.55n {vdd})
+vtest test 0 pwl(0 0 2.25n 0 2.35n {vdd} 30.95n {vdd} 31.05n 0 34.45n 0 34.55n {vdd})
 rtest test test_en 50
 
 * dut
