@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import compression, phasor, power, settling, spectrum, stream, stress, timing, waveform
+from . import compression, phasor, power, settling, stream, stress, timing, waveform
 
 CARRIER = 2.6e9
 RATE = 10e6
@@ -119,16 +119,6 @@ def leakage():
     say("leakage_dbc", 20 * numpy.log10(abs(zero) / abs(full)))
 
 
-def sideband():
-    data = waveform.read(folder() / "sideband.txt", ["time", "v(rf_out)"])
-    tones = spectrum.tones(data["time"], data["v(rf_out)"], CARRIER, RATE, 20e-9, 120e-9, range(-7, 9))
-    worst, order = spectrum.sideband_dbc(tones)
-    say("sideband_dbc", worst)
-    say("sideband_order", order)
-    say("carrier_full_dbc", 20 * numpy.log10(abs(tones[0]) / abs(tones[1])))
-    say("wanted_dbm", phasor.dbm(abs(tones[1])))
-
-
 SETTLING_START = 13e-9
 SETTLING_LEVELS = [0.25, 0, 0.5, 0, 0.25, 0.5]
 
@@ -172,7 +162,7 @@ def compress():
 
 def main():
     benches = {"chain": chain, "compression": compress, "limiter_tb": limiter_tb, "lo_buffer_tb": lambda: lo_buffer("lo_buffer_tb", 3.5e-9),
-               "lo_buffer_test_tb": lambda: lo_buffer("lo_buffer_test_tb", 1e-9, rf=False), "leakage": leakage, "sideband": sideband, "settling": settle, "startup": startup}
+               "lo_buffer_test_tb": lambda: lo_buffer("lo_buffer_test_tb", 1e-9, rf=False), "leakage": leakage, "settling": settle, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m trilevel_tx.post {{{','.join(benches)}}}")
     benches[sys.argv[1]]()
