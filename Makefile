@@ -5,7 +5,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup build test unit signoff chain sim figures crossings clean
+.PHONY: all setup build test unit signoff chain model-figure sim figures crossings clean
 
 all: build
 
@@ -46,8 +46,13 @@ chain: build
 	signoff sim $(CONFIG) chain --corner $(CORNER) || echo "chain: a row missed its limit at $(CORNER), see above"
 	$(PYTHON) -m trilevel_tx.plots chain build/signoff/trilevel_tx.sim.chain/spec/chain/$(CORNER)/chain.txt build/chain_output.png
 
-figures: build/chain_output.png
+model-figure: build
+	signoff sim $(CONFIG) model --corner $(CORNER) || echo "model: a row missed its limit at $(CORNER), see above"
+	$(PYTHON) -m trilevel_tx.plots model build/signoff/trilevel_tx.sim.model/spec/model/$(CORNER)/model_parameters.json build/model_output.png
+
+figures: build/chain_output.png build/model_output.png
 	cp build/chain_output.png doc/chain_output.png
+	cp build/model_output.png doc/model_output.png
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

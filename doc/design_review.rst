@@ -63,15 +63,18 @@ and the part stands on the pending list (``signoff/pending``).
    * - R9
      - The benches as planned need about 173 CPU-minutes.
      - medium
-     - One sideband run serves the sideband and model rows; static test-mode stretches use a relaxed step.
+     - Static test-mode stretches use a relaxed step. The sideband bench's chain run serves the sideband row
+       alone: the model must never take a figure from the run it is compared with, so the same bench adds a
+       35 ns block run of the phase transfer at the same corner and sample (about a fifth of its time).
      - A timed whole ``signoff run``, bench by bench, in the datasheet.
    * - S1
      - With one 3 GHz pole the staircase's third harmonic moves the limiter's zero crossings by about 0.16 rad at
        4φ, sidebands near -22 dBc at LO - 30 MHz and LO + 50 MHz, which the -1 coefficient does not see.
      - high
      - Three-pole ladder filter in the phase modulator; sideband_dbc is the largest unwanted tone other than the
-       carrier from LO - 70 MHz to LO + 80 MHz. The model's ψ(φ) at many phases comes with the model.
-     - ``sideband`` at four corners with five samples; model rows pending.
+       carrier from LO - 70 MHz to LO + 80 MHz. The model takes ψ(φ) at 16 phases over the four quadrants.
+     - ``sideband`` at four corners with five samples, with rows sideband and model_agreement; row
+       model_sideband (``model``, four corners).
    * - S2
      - A 1/3 divider returned to a tap passes 2/3 of it, so the CD gate cannot exceed 2/3 of vdda and the D2S has
        no headroom at ss_cold.
@@ -123,6 +126,16 @@ and the part stands on the pending list (``signoff/pending``).
      - Fixed by the rebuilt buffer of F1: one interlock NAND2 ahead of a five-inverter taper, with run, select and
        force on the static side.
      - Rows lo_gap and lo_phase_level (``lo_buffer_tb``, four corners, five samples); full_level at four corners.
+   * - M1
+     - A second-order stream generator whose signal transfer is one sample puts the envelope 1.9 ns behind the
+       phase at 522.24 MHz, which alone roughly triples the EVM of a 20 MHz 64-QAM signal; an EVM receiver that
+       ignores a pure time shift reports it as error.
+     - medium
+     - The model delays the phase path by the modulator's one sample of transfer, half a sample of hold and the
+       measured d_env - d_phase, states that alignment beside the EVM, and its receiver removes one gain and one
+       time shift. The datasheet gives both delays.
+     - ``model`` at four corners prints evm_pct, the EVM without alignment, and both delays; unit tests of the
+       alignment and of a known delay mismatch.
 
 Review of the first cut
 -----------------------

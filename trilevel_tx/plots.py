@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 import numpy
 
-from . import phasor, waveform
+from . import model, phasor, waveform
 from .post import CARRIER, rotating
 
 
@@ -28,8 +28,31 @@ def chain(data_path, picture):
     figure.savefig(picture)
 
 
+def model_curves(parameters_path, picture):
+    chain = model.load(parameters_path)
+    coefficients = model.harmonics(chain.phi, chain.psi)
+    phi = numpy.linspace(0, 2 * numpy.pi, 721)
+    carrier = model.carrier(chain, phi)
+    error = numpy.degrees(numpy.angle(carrier * numpy.exp(-1j * (phi + numpy.angle(coefficients[1])))))
+    measured = numpy.degrees(numpy.angle(chain.psi * numpy.exp(-1j * (chain.phi + numpy.angle(coefficients[1])))))
+    quality = model.evm(chain)
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    left.plot(numpy.degrees(phi), error, color="tab:blue", linewidth=1, label="Fourier fit")
+    left.plot(numpy.degrees(chain.phi), measured, "o", color="tab:red", markersize=3, label="block run")
+    left.set_xlabel("baseband phase (deg)")
+    left.set_ylabel("carrier phase error (deg)")
+    left.legend(loc="upper right", fontsize=8)
+    right.plot(1e9 * chain.step_time, chain.step_response, color="tab:blue", linewidth=1)
+    right.axhspan(0.9, 1.1, color="0.9")
+    right.set_xlabel("time from env edge (ns)")
+    right.set_ylabel("envelope step (normalised)")
+    figure.suptitle(f"{chain.corner}: EVM {quality.evm_pct:.2f}%, ACLR {quality.aclr_db:.1f} dB", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
 def main():
-    plots = {"chain": chain}
+    plots = {"chain": chain, "model": model_curves}
     if len(sys.argv) != 4 or sys.argv[1] not in plots:
         raise SystemExit(f"usage: python3 -m trilevel_tx.plots {{{','.join(plots)}}} DATA PICTURE")
     plots[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]))

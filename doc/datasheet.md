@@ -80,8 +80,9 @@ been seen low, so a LO stopped high gives no step of its own.
 | 11 | 1 | 0 | 0000 | LO path restarted under the force |
 | 12 | 1 | 1 | 0000 | RF mode, held until test_en falls |
 
-force_n changes on the falling edge of lo_i_p that follows its step, and run and sel on the rising edge. The tester
-procedure is:
+force_n changes on the falling edge of lo_i_p that follows its step, and run and sel on the rising edge. The steps
+may come at most every 8 ns, with lo_i_p high for at least 4 ns, which is the clock that the sequencer's timing is
+closed at (Sequencer logic, below). The tester procedure is:
 
 1. Stop the LO, set φ = 45 degrees and raise test_en.
 2. Pulse lo_i_p three times to reach quadrant 0.
@@ -90,57 +91,86 @@ procedure is:
 5. Form D(e) = V(test_out, quadrant 0, e) - V(test_out, quadrant 2, e) and A/B_dc = (D(0.5) - D(0.25)) / (D(0.25) - D(0)) for each code, and keep the code whose A/B_dc lies nearest 1.
 6. Pulse lo_i_p five times to return to RF mode, then lower test_en.
 
+## Sequencer logic
+
+rtl/sequencer.sv is synthesisable SystemVerilog. Its asynchronous reset is test_en, taken through an always_comb
+wire so that a test_en held low from power-up resets it in simulation as it does by level in silicon.
+benches/sequencer_tb.sv checks it in Icarus against a reference model of the step table: every step of four full
+passes entered and left with lo_i_p stopped high and low, test_en dropped after each step count, sixteen pulses past
+the last step, the break-before-make order of each Gray step, no pair of complementary phases selected together,
+and force_n low whenever run changes. A second instance starts with test_en low from time zero and counts unknown
+output bits.
+
+The stock OpenROAD flow takes it through sky130_fd_sc_hd (flow/sequencer, `python3 -m trilevel_tx.sequencer_flow`)
+with the slow and fast corners and a 5% derate in the SDC. The clock is lo_i_p at the tester's fastest step, 8 ns
+with 4 ns high, and a combinational generated clock sits on the clock gate's output. The kit has no 125 C Liberty
+for these cells, so the slow corner is ss_100C_1v60.
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures of sequencer_tb | 0 | 0 |
+| unknown output bits after reset | 0 | 0 |
+| routing, DRC and antenna violations | 0 | 0 |
+| worst setup or hold slack, slow corner | +0.878 ns | ≥ 0 |
+| worst setup or hold slack, fast corner | +0.278 ns | ≥ 0 |
+
+At the first step rate that the benches use, 2 ns with 0.4 ns high, the slow corner missed by 2.0 ns: force_n is
+decoded from the step and taken on the falling edge, half a period after the step changes. The analog test-mode
+benches still pulse lo_i_p every 2 ns, since the sequencer's model in ngspice has no gate delays.
+
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` of commit 07d0f00 on 2026-12-21, and the same to the
-last digit in the clean-clone `.ci/run` of commit 78da58a (29.7 minutes on 8 cores, SIGNOFF OPEN). "Extracted core"
-marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic extraction, with each device's
-fingers merged, and every other block as its schematic; "schematic" marks benches without the core. Each cell is the
-worst over that corner's five fixed-seed mismatch samples where the row has them.
+Figures from the whole `signoff run signoff/trilevel_tx.toml` of the circuits and benches of commit ffde9b6 on
+2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic
+extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks benches
+without the core; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
+"sky130hd flow" mark the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's
+five fixed-seed mismatch samples where the row has them.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | full_level_typical | ≥ -3 | dBm | 1.746 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.746 | -0.6179 | -1.878 | 4.108 | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.746 | -0.6187 | -1.878 | 4.108 | extracted core | met |
 | power | ≤ 70 | mW | 77.96 |  |  |  | extracted core | pending |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.04 | 0.9238 | 1.046 | 0.9466 | extracted core | met |
-| ab_untrimmed | reported |  | 1.014 | 0.9023 | 1.003 | 0.9485 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.05913 | 0.01603 | 0.1166 | 0.007182 | extracted core | pending |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.04 | 0.9235 | 1.046 | 0.9466 | extracted core | met |
+| ab_untrimmed | reported |  | 1.014 | 0.902 | 1.003 | 0.9485 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.05918 | 0.01627 | 0.1166 | 0.007202 | extracted core | pending |
 | sideband | ≤ -28 | dBc | -38.07 | -28.9 | -32.32 | -32.81 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -44 | -36.01 | -41.05 | -37.91 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -44.01 | -36 | -41.05 | -37.91 | extracted core | met |
 | settling | ≤ 1.2 | ns |  | 1.915 |  |  | extracted core | pending |
 | compression | ≥ 3 | dBm |  |  | 4.755 |  | extracted core | met |
 | compression_stretch | ≥ 6 | dBm |  |  | 4.755 |  | extracted core | stretch |
 | limiter_stability | ≥ 45 | deg | 85.11 | 111.5 | 83.32 | 92.02 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 0 | 1 | 1 | extracted core | pending |
-| model_agreement | ≤ 2 | dB | | | | | | pending, not built |
-| evm | ≤ 4 | % | | | | | | stretch, not built |
-| logic_bench | ≤ 0 |  | | | | | | pending, not built |
-| logic_reset | ≤ 0 |  | | | | | | pending, not built |
-| logic_violations | ≤ 0 |  | | | | | | pending, not built |
-| logic_slack_slow | ≥ 0 | ns | | | | | | pending, not built |
-| logic_slack_fast | ≥ 0 | ns | | | | | | pending, not built |
+| model_agreement | ≤ 2 | dB | 0.7038 | 0.7017 | 9.726 | 0.7514 | extracted core | pending |
+| evm | ≤ 4 | % | 2.152 | 2.791 | 2.102 | 3.156 | model | stretch |
+| logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
+| logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
+| logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
+| logic_slack_slow | ≥ 0 | ns | 0.8779 |  |  |  | sky130hd flow | met |
+| logic_slack_fast | ≥ 0 | ns | 0.2778 |  |  |  | sky130hd flow | met |
 | pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
 | env_switch_resistance | ≤ 10 | ohm | 4.866 | 7.522 | 9.571 | 2.727 | extracted core | met |
 | lo_gap | ≥ 0 | ps | 5.224 | 19.76 | 13.53 | 1.88 | schematic | met |
 | lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
-| iq_gap_rf | ≥ 0 | ps | 9.139 | 23.55 | 19.15 | 4.263 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 8.996 | 20.33 | 16.76 | 4.114 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 4.004 | 0.939 | 7.478 | 3.393 | extracted core | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.01865 | 0.07644 | 0.021 | 0.09275 | extracted core | met |
+| iq_gap_rf | ≥ 0 | ps | 9.139 | 23.67 | 19.15 | 4.263 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 8.995 | 20.22 | 16.74 | 4.1 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 4.007 | 0.9518 | 7.478 | 3.394 | extracted core | pending |
+| driver_gain_change | ≤ 0.15 | dB | 0.01868 | 0.07712 | 0.02105 | 0.09273 | extracted core | met |
 | d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.04 | 3.875 | 3.82 | 4.211 | schematic | met |
 | trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
 | dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.915 | 1.919 | 1.948 | extracted core | met |
 | d2s_lift_headroom | ≥ 0.2 | V | 0.599 | 0.4874 | 0.381 | 0.8212 | schematic | met |
 | test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
 | limiter_swing | ≥ 0.9 |  | 1.021 | 0.9937 | 0.9676 | 1.021 | extracted core | met |
-| limiter_output_level | ≥ 0.9 |  | 0.9762 | 0.7766 | 0.8568 | 1.011 | extracted core | pending |
+| limiter_output_level | ≥ 0.9 |  | 0.9762 | 0.7783 | 0.8568 | 1.011 | extracted core | pending |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
 | bias_startup | ≤ 30 | ns | 24.11 | 47.96 | 28.77 | 19.58 | schematic | pending |
 | bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.36 | 78.83 | schematic | met |
 | bias_reference_loop | ≤ -3 | dB | -3.993 | -4.341 | -3.937 | -4.107 | schematic | met |
 | driver_reference_loop | ≤ -3 | dB | -3.205 | -3.666 | -3.257 | -3.252 | schematic | met |
 | driver_device_voltage | ≤ 1.98 | V | 1.356 | 1.274 | 1.217 | 1.47 | extracted core | met |
+| model_sideband | ≤ -28 | dBc | -38.8 | -38.78 | -44.74 | -33.66 | model | met |
 
 ## Power
 
@@ -164,6 +194,54 @@ against 70 mW; the row stands in the pending list.
 
 The 10 ohm rule on the env-side switches is kept. Halving the upmixer would lower the limiter's current by about a
 third, but the env-side switch would reach about 19 ohm at ss_hot; its measured cost to A/B was not run.
+
+## Chain model
+
+trilevel_tx/model.py models the chain from parameters that block runs of the transistors make at the same corner,
+on the extracted core, and never from the chain run it is compared with:
+
+| Parameter | Block run | Measurement |
+|---|---|---|
+| ψ(φ), the carrier phasor against the baseband phase | phase run | 16 phases over the four quadrants in one transient, each held 1.8 ns after a 0.6 ns raised-cosine move along the circle; lo_p - lo_n over the last two carrier periods |
+| P(0), P(mid), P(full) | level run | rf_out at φ = 0.3 rad with env held at 0, 0.25 and 0.5 V |
+| envelope step response, d_env | level run | demodulated rf_out across the steps 0, 0.25, 0.5, 0 V, normalised; d_env at its 50% point from the env edge |
+| d_phase | phase run | time for rf_out's phase to make half of each 22.5 degree step |
+| output noise floor | .noise | D2S and driver at the full-level common mode near 2.6 GHz |
+
+ψ is taken at the upmixer's gates, where a phase move settles within a few carrier periods, while rf_out rings with
+the driver's gate tank for about 3 ns. The model fits a Fourier series to ψ; with the phase rotating at 10 MHz, tone
+k at LO + k·10 MHz is its k-th coefficient. The noise floor leaves out the clocked modulator, limiter and quad,
+because ngspice has no periodic noise analysis, so it is an estimate.
+
+The EVM runs a 20 MHz LTE-like OFDM frame (1200 used 15 kHz subcarriers of a 2048-point FFT at 30.72 MHz, 64-QAM,
+four symbols, seed 1, built at run time by trilevel_tx/qam.py) through the model. Its envelope, scaled so that the
+frame's peak is the full code, goes through the second-order three-level modulator at 522.24 MHz of
+trilevel_tx/stream.py, and its phase through ψ. The phase path is delayed by one stream sample of the modulator's
+signal transfer, half a sample of hold and d_env - d_phase, so that both paths reach rf_out together; the receiver
+removes one complex gain and one time shift. ACLR is the worse of the 18 MHz channels at ±20 MHz against the main
+one.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| model sideband (dBc) | -38.8 | -38.8 | -44.7 | -33.7 |
+| EVM, aligned (%) | 2.15 | 2.79 | 2.10 | 3.16 |
+| EVM, not aligned (%) | 3.42 | 3.81 | 3.31 | 4.20 |
+| ACLR at 20 MHz (dB) | -31.5 | -30.6 | -31.6 | -30.7 |
+| envelope-to-output delay d_env (ns) | 0.52 | 0.52 | 0.52 | 0.51 |
+| phase-to-output delay d_phase (ns) | 1.02 | 1.10 | 1.11 | 0.89 |
+| output noise floor (dBm/Hz, estimate) | -154.0 | -156.7 | -154.8 | -153.4 |
+
+A user's digital front end aligns the two paths by delaying the phase against the stream by d_env - d_phase plus
+its own modulator's delay. The sideband bench compares the model's sideband with the transistors' at each corner
+and sample: they agree within 0.05 to 0.87 dB in 18 of the 20 runs. At ss_hot samples 2 and 3 the transistors read
+-44.8 and -43.3 dBc, and the model's worst tone is order 6 at -35.1 and -41.1 dBc (9.7 and 2.2 dB apart): the 16
+sampled phases carry a ±2 degree scatter there that longer averaging windows do not remove, and orders 16 apart
+alias onto each other at 16 phases. The row model_agreement stands in the pending list.
+
+![Chain model at tt](model_output.png)
+
+The carrier's phase error against the baseband phase from the block run at tt, with the model's Fourier fit, and
+the envelope path's step response.
 
 ## Crossings
 
@@ -193,28 +271,33 @@ devices and high resistors and capacitors. The mismatch samples run only at the 
 
 ## Run time
 
-The whole `signoff run` of commit 07d0f00 took 32.4 minutes on 8 cores and 249 minutes of one core, counted bench
-by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec`:
+The whole `signoff run` of the circuits and benches of commit ffde9b6 took 326 minutes of one core, counted bench
+by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec` (two scratch runs
+shared the cores for part of it, which inflates the times a little):
 
 | Bench | Runs | Minutes of one core |
 |---|---|---|
-| sideband | 20 | 152.8 |
-| abtrim | 4 | 36.4 |
-| chain | 4 | 18.0 |
-| leakage | 20 | 15.8 |
-| startup | 4 | 10.3 |
-| lo_buffer_tb | 20 | 6.1 |
-| trim_bias_tb | 4 | 3.1 |
-| lo_buffer_test_tb | 4 | 2.8 |
-| limiter_tb | 4 | 1.5 |
-| settling | 1 | 1.4 |
+| sideband | 20 | 212.2 |
+| abtrim | 4 | 35.1 |
+| leakage | 20 | 17.4 |
+| chain | 4 | 16.4 |
+| model | 4 | 13.5 |
+| startup | 4 | 10.6 |
+| lo_buffer_tb | 20 | 7.1 |
+| trim_bias_tb | 4 | 3.3 |
+| sequencer_flow | 1 | 3.0 |
+| lo_buffer_test_tb | 4 | 3.0 |
+| limiter_tb | 4 | 1.6 |
+| settling | 1 | 1.5 |
 | compression | 1 | 1.3 |
-| stability | 4 | 0.1 |
+| stability | 4 | 0.2 |
 | bias_stability | 4 | 0.1 |
 | driver_loop | 4 | 0.1 |
 | pm_switch | 4 | 0.1 |
-| all | 102 | 249.9 |
+| sequencer_tb | 1 | 0.0 |
+| all | 108 | 326.4 |
 
-The sideband bench's twenty 120 ns runs take more than half. The clean-clone `.ci/run` of commit 78da58a, with the two drawn cells'
-configurations and the set-up, took 29.7 minutes on 8 cores and 221 minutes of one core, just inside the 30 minutes
-aimed at; a machine with 2 cores would take about two hours, at the cut.
+The sideband bench's twenty runs take about two thirds: each is the 120 ns chain run and the model's 35 ns block run
+of the phase transfer at the same corner and sample. With the model, the sequencer's flow and the two drawn cells'
+configurations, the whole CI is over the 30 minutes aimed at on 8 cores, and a machine with 2
+cores would pass the 120-minute cut.

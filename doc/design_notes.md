@@ -140,9 +140,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Constant-gm rescale for less current.** A main device of 375 um against 64 reference units with 25% more degeneration, which keeps gm in square law, lowered the stage current by only 4% (14.7 to 14.1 mA at tt), since the devices are short-channel. Not kept.
 
+**Short main device for less current.** With the main device at l=0.15 and its diode leg scaled, the stage drew 5.2 to 8.7 mA at tt and the gain rose, but driver_gain_change failed: 0.16 to 0.25 dB at tt and 0.65 to 1.5 dB at ff_cold, where full level reached 5 to 9 dBm (driver_tb, four corners). A res_high_po of about 400 ohm across the gate coil brought the gain back to the first cut's and tracked the constant-gm reference's 1/R, but left 0.18 dB at tt and 0.6 dB at ff_cold. Not kept.
+
+**Wider short device at 7 to 10 mA.** At 450 um and l=0.15 the gain change fell to 0.04 to 0.10 dB at tt and ss_hot, but ff_cold compressed by 0.33 to 0.36 dB at 3.8 to 4.1 dBm whatever the current (15.6 mA gave 0.35 dB), and ss_cold, where the constant-gm reference gives half of tt's current, expanded by 0.21 to 0.40 dB. At l=0.3 and 450 to 600 um the stage stayed linear (0.02 to 0.07 dB) but full level at ss_hot fell to -2.8 and -4.3 dBm on driver_tb; a 1 pF input capacitor gave the gain back and the compression with it (0.15 to 0.33 dB). Not kept. Cause, for the power row: the stage's linearity is set at the corner with the highest output, ff_cold, where full level sits about 6 dB above ss_hot's; the first cut's 15 mA there keeps 0.11 dB. A driver of 8 to 9 mA, which 65 mW needs, would need that spread cut to about 3 dB. The row power stays pending at 78.0 mW.
+
 ## sequencer
 
-**No reset in ngspice with test_en low from time zero.** Icarus under d_cosim sees no edge on an input that holds one level from the start, so the asynchronous reset never acted and every register stayed unknown. Silicon resets by level from power-up. Fix: the logic runs in ngspice inside a simulation-only wrapper, benches/sequencer_power_on.sv, which holds test_en high for the first picosecond so the reset sees its edge.
+**No reset with test_en low from time zero.** The registers reset on the falling edge of test_en in simulation, and a test_en held low from the start gives none, so every output stayed unknown in Icarus (reset_unknowns 6) and in ngspice under d_cosim, while silicon resets by level from power-up. A simulation-only wrapper that held test_en high for the first picosecond served the ngspice benches but not the reset test. Fix: test_en reaches the registers through an always_comb wire, which the language runs once at time zero after the registers' processes have started, so the low level arrives as an edge; it synthesises to a wire. The wrapper is gone.
+
+**force_n missed its half-period path at the tester's first step rate.** With lo_i_p pulsed 2 ns apart and 0.4 ns high, the flow gave -2.0 ns of slack at the slow corner and -0.36 ns at the fast one: force_n is decoded from the step and taken on the falling edge, and clock to output plus the decode take about 2.4 ns at the slow corner. Fix: the datasheet allows one step every 8 ns with 4 ns high, and the SDC constrains that; slack is +0.88 ns slow and +0.28 ns fast with no violation. The analog test-mode benches still pulse every 2 ns, since the sequencer's model in ngspice has no gate delays.
 
 **Two steps for one tester pulse.** The adc bridge's band between in_low and in_high gives an unknown state, and 0 to X to 1 is two rising edges to Icarus. Fix: one threshold at vdd/2 for both.
 
@@ -153,6 +159,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 **Supply ring near 0.8 GHz.** The package's 1 nH against about 41 pF of plain decoupling rang with a Q near 10: vdda swung 110 mV for several nanoseconds after each operating point and the RF bias taps followed it, and on vdd the limiter's resistor loads passed it on as common mode. Fix: each domain has a second 36 pF behind 5 ohm of res_high_po, about the ring's characteristic impedance.
 
 **Power over 70 mW after the slow-corner fixes.** The rebuilt LO buffer draws 6.1 mA against 4.4, the limiter's fifth stage 0.6 mA more, and the D2S is now centred at 4.1 mA at code 8; the D2S stack current rises with the envelope's common mode to 7.0 mA at mid level and 11.4 mA at full level at tt (scratch deck of the quad, D2S and driver), so the chain draws 78.0 mW at tt. The upmixer gates, which most of the limiter's current charges, cannot shrink while env_switch_resistance holds them at 10 ohm. Not fixed; the row power stands in the pending list with its figure.
+
+## chain model
+
+**Hard phase steps rang through the whole chain.** With each baseband phase switched in 100 ps and held 1.5 ns, rf_out rang with the driver's gate tank for about 3 ns and even the limiter's output wobbled by 1 to 1.5 degrees, so ψ(φ) put every order from -7 to 8 near -37 dBc against -38 dBc for the transistors' worst. Fix: the phase moves to the next one along the circle on a raised cosine over 0.6 ns, each phase is held 1.8 ns, and ψ is taken at the upmixer's gates over the last two carrier periods; the model's sideband then came within 0.05 to 0.71 dB of the chain's at tt and ss_cold over five samples (scratch runs of the sideband bench).
+
+**A layout-only fault cannot reach the model.** One modulator branch drawn at half width (a common-centroid order with one branch listed twice) stopped at extraction, because signoff extract refuses a layout that fails LVS, and the top configuration simulates the extraction. Fix: the planted circuit fault is a wire estimate typed as 80 fF instead of 8 fF on ph_qp in the top cell; the model's sideband reads -20.5 dBc at ss_cold and -25.7 dBc at tt with it (model bench), against -28.
 
 ## switch core layout
 
