@@ -65,7 +65,7 @@ and the part stands on the pending list (``signoff/pending``).
      - medium
      - Static test-mode stretches use a relaxed step. The sideband bench's chain run serves the sideband row
        alone: the model must never take a figure from the run it is compared with, so the same bench adds a
-       35 ns block run of the phase transfer at the same corner and sample (about a fifth of its time).
+       54 ns block run of the phase transfer at the same corner and sample.
      - A timed whole ``signoff run``, bench by bench, in the datasheet.
    * - S1
      - With one 3 GHz pole the staircase's third harmonic moves the limiter's zero crossings by about 0.16 rad at

@@ -7,12 +7,14 @@ from . import phasor, waveform
 from .deck import preamble, simulate
 from .post import CARRIER
 
-# phase steps: held long enough for the modulator's ladder, the limiter and the driver's gate tank to settle
+# phase steps
+# Hold each phase 3 ns: at ss_hot the limiter's output was still moving 1.2 ns after a move, and with 1.8 ns holds
+# the sampled phases scattered by 2 degrees and the model read -35 dBc where the chain read -45.
 PHASE_STEPS = 16
 PHASE_START = 6e-9
-PHASE_HOLD = 1.8e-9
+PHASE_HOLD = 3e-9
 PHASE_TRANSITION = 0.6e-9
-PHASE_WINDOW = 2 / CARRIER
+PHASE_WINDOW = 4 / CARRIER
 
 # envelope levels at a fixed phase
 LEVEL_PHASE = 0.3

@@ -202,7 +202,7 @@ on the extracted core, and never from the chain run it is compared with:
 
 | Parameter | Block run | Measurement |
 |---|---|---|
-| ψ(φ), the carrier phasor against the baseband phase | phase run | 16 phases over the four quadrants in one transient, each held 1.8 ns after a 0.6 ns raised-cosine move along the circle; lo_p - lo_n over the last two carrier periods |
+| ψ(φ), the carrier phasor against the baseband phase | phase run | 16 phases over the four quadrants in one transient, each held 3 ns from the start of a 0.6 ns raised-cosine move along the circle; lo_p - lo_n over the last four carrier periods |
 | P(0), P(mid), P(full) | level run | rf_out at φ = 0.3 rad with env held at 0, 0.25 and 0.5 V |
 | envelope step response, d_env | level run | demodulated rf_out across the steps 0, 0.25, 0.5, 0 V, normalised; d_env at its 50% point from the env edge |
 | d_phase | phase run | time for rf_out's phase to make half of each 22.5 degree step |

@@ -164,6 +164,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Hard phase steps rang through the whole chain.** With each baseband phase switched in 100 ps and held 1.5 ns, rf_out rang with the driver's gate tank for about 3 ns and even the limiter's output wobbled by 1 to 1.5 degrees, so ψ(φ) put every order from -7 to 8 near -37 dBc against -38 dBc for the transistors' worst. Fix: the phase moves to the next one along the circle on a raised cosine over 0.6 ns, each phase is held 1.8 ns, and ψ is taken at the upmixer's gates over the last two carrier periods; the model's sideband then came within 0.05 to 0.71 dB of the chain's at tt and ss_cold over five samples (scratch runs of the sideband bench).
 
+**Sampled phases scattered at ss_hot.** With 1.8 ns holds the whole run agreed within 0.05 to 0.87 dB in 18 of 20 samples, but at ss_hot samples 2 and 3 the model read order 6 at -35.1 and -41.1 dBc where the chain read -44.8 and -43.3 dBc: the 16 phases scattered by about 2 degrees, because the limiter's output at ss_hot was still moving when the window began. Holds of 3 ns with a four-period window (or 32 phases at 1.8 ns) removed it: 0.03 to 0.20 dB at ss_hot over three samples (sideband bench). The block run now takes 54 ns.
+
 **A layout-only fault cannot reach the model.** One modulator branch drawn at half width (a common-centroid order with one branch listed twice) stopped at extraction, because signoff extract refuses a layout that fails LVS, and the top configuration simulates the extraction. Fix: the planted circuit fault is a wire estimate typed as 80 fF instead of 8 fF on ph_qp in the top cell; the model's sideband reads -20.5 dBc at ss_cold and -25.7 dBc at tt with it (model bench), against -28.
 
 ## switch core layout
