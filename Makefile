@@ -5,7 +5,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup build test unit signoff chain model-figure sim figures crossings clean
+.PHONY: all setup build test unit signoff chain sim figures crossings clean
 
 all: build
 
@@ -40,19 +40,24 @@ signoff: build
 	signoff run signoff/upmixer.toml
 	signoff run $(CONFIG)
 
-# runs write into build/; `make figures` copies the datasheet's plots into doc/
+# runs write into build/
 # signoff sim exits non-zero when a row misses its limit; the plot still fails if the run wrote no data
 chain: build
 	signoff sim $(CONFIG) chain --corner $(CORNER) || echo "chain: a row missed its limit at $(CORNER), see above"
 	$(PYTHON) -m trilevel_tx.plots chain build/signoff/trilevel_tx.sim.chain/spec/chain/$(CORNER)/chain.txt build/chain_output.png
 
-model-figure: build
-	signoff sim $(CONFIG) model --corner $(CORNER) || echo "model: a row missed its limit at $(CORNER), see above"
-	$(PYTHON) -m trilevel_tx.plots model build/signoff/trilevel_tx.sim.model/spec/model/$(CORNER)/model_parameters.json build/model_output.png
+# the datasheet's curves, from the whole run that `make test` leaves in build/signoff/trilevel_tx, and a run of A/B
+# at every trim code at tt, which CI does not run
+RUN := build/signoff/trilevel_tx/spec
+TRIM := build/signoff/trilevel_tx.sim.trim_curve/spec/trim_curve/tt
 
-figures: build/chain_output.png build/model_output.png
-	cp build/chain_output.png doc/chain_output.png
-	cp build/model_output.png doc/model_output.png
+figures: build
+	$(PYTHON) -m trilevel_tx.plots chain $(RUN)/chain/tt/chain.txt doc/chain_output.png
+	$(PYTHON) -m trilevel_tx.plots spectrum $(RUN)/sideband/tt_sample_1/sideband.txt doc/spectrum.png
+	$(PYTHON) -m trilevel_tx.plots compression $(RUN)/compression/ss_hot/compression.txt doc/compression.png
+	$(PYTHON) -m trilevel_tx.plots model $(RUN)/model/tt/model_parameters.json doc/model_output.png
+	signoff sim $(CONFIG) trim_curve --corner tt
+	$(PYTHON) -m trilevel_tx.plots trim $(TRIM)/trim_curve.txt doc/trim_curve.png
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -7,8 +7,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 import numpy
 
-from . import model, phasor, waveform
-from .post import CARRIER, rotating
+from . import compression, model, phasor, sideband, spectrum, waveform
+from .post import CARRIER, RATE, rotating
 
 
 def chain(data_path, picture):
@@ -51,8 +51,59 @@ def model_curves(parameters_path, picture):
     figure.savefig(picture)
 
 
+def output_spectrum(data_path, picture):
+    data = waveform.read(data_path, ["time", "v(rf_out)"])
+    tones = spectrum.tones(data["time"], data["v(rf_out)"], CARRIER, RATE, sideband.START, sideband.STOP,
+                           sideband.ORDERS)
+    orders = numpy.array(list(tones))
+    levels = 20 * numpy.log10(numpy.abs([tones[order] for order in orders]) / abs(tones[1]))
+    figure, axes = pyplot.subplots(figsize=(6, 3), dpi=100)
+    axes.vlines(RATE / 1e6 * orders, -80, levels, color="tab:blue", linewidth=2)
+    axes.axhline(-28, color="tab:red", linewidth=1, linestyle="--", label="sideband limit")
+    axes.set_xlim(-75, 85)
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("offset from LO (MHz), phase rotating at +10 MHz")
+    axes.set_ylabel("tone (dBc)")
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+def compression_curve(data_path, picture):
+    data = waveform.read(data_path, ["amp_in", "amp_out"])
+    output = [phasor.dbm(amplitude) for amplitude in data["amp_out"]]
+    linear = numpy.array(output[0]) + 20 * numpy.log10(data["amp_in"] / data["amp_in"][0])
+    figure, axes = pyplot.subplots(figsize=(5, 3), dpi=100)
+    axes.plot(1e3 * data["amp_in"], output, "o-", color="tab:blue", markersize=3, label="rf_out")
+    axes.plot(1e3 * data["amp_in"], linear, color="0.6", linewidth=1, linestyle="--", label="small-signal gain")
+    axes.axhline(compression.op1db(data["amp_in"], data["amp_out"]), color="tab:red", linewidth=1, label="1 dB point")
+    axes.set_xscale("log")
+    axes.set_xlabel("tone at the D2S input (mV peak differential)")
+    axes.set_ylabel("output (dBm)")
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+def trim_curve(data_path, picture):
+    rows = [line.split() for line in Path(data_path).read_text().split("\n")[1:] if line.strip()]
+    if len(rows) != 16 or any(len(row) != 3 for row in rows):
+        raise ValueError(f"{data_path} must hold code, DC A/B and RF A/B for 16 codes")
+    code, dc, rf = (numpy.array([float(row[index]) for row in rows]) for index in range(3))
+    figure, axes = pyplot.subplots(figsize=(5, 3), dpi=100)
+    axes.plot(code, rf, "o-", color="tab:blue", markersize=3, label="RF mode, rf_out")
+    axes.plot(code, dc, "s-", color="tab:orange", markersize=3, label="DC test, test_out")
+    axes.axhspan(0.9, 1.1, color="0.92")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("A/B")
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
 def main():
-    plots = {"chain": chain, "model": model_curves}
+    plots = {"chain": chain, "model": model_curves, "spectrum": output_spectrum, "compression": compression_curve,
+             "trim": trim_curve}
     if len(sys.argv) != 4 or sys.argv[1] not in plots:
         raise SystemExit(f"usage: python3 -m trilevel_tx.plots {{{','.join(plots)}}} DATA PICTURE")
     plots[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]))

@@ -22,14 +22,13 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 ## Results
 
-Figures from one whole `signoff run signoff/trilevel_tx.toml` of the circuits and benches of commit ffde9b6 on
-2026-12-21. Rows marked "extracted core" ran with the drawn phase_modulator and upmixer from their Magic extraction
+Figures from the clean-clone `.ci/run` of commit c750aa8 on 2026-12-21 (HOME empty, 48.4 minutes on 8 cores, exit 0,
+SIGNOFF OPEN for trilevel_tx and SIGNOFF PASS for the two drawn cells). Rows marked "extracted core" ran with the drawn phase_modulator and upmixer from their Magic extraction
 (fingers merged) and every other block as its schematic; rows marked "schematic" ran on benches without the core;
 "model" rows are figures of the chain model from block runs on the extracted core; "RTL" and "sky130hd flow" rows
 are the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's five fixed-seed
 mismatch samples where the row has them. Rows marked pending stand in `signoff/pending` with their reasons: power,
-the DC test's agreement, settling, start-up at ss_cold, the model's agreement at two ss_hot samples and the trim's
-lever (design notes).
+the DC test's agreement, settling, start-up at ss_cold and the trim's lever (design notes).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -46,8 +45,8 @@ lever (design notes).
 | compression_stretch | ≥ 6 | dBm |  |  | 4.755 |  | extracted core | stretch |
 | limiter_stability | ≥ 45 | deg | 85.11 | 111.5 | 83.32 | 92.02 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 0 | 1 | 1 | extracted core | pending |
-| model_agreement | ≤ 2 | dB | 0.7038 | 0.7017 | 9.726 | 0.7514 | extracted core | pending |
-| evm | ≤ 4 | % | 2.152 | 2.791 | 2.102 | 3.156 | model | stretch |
+| model_agreement | ≤ 2 | dB | 0.2214 | 0.4406 | 0.5982 | 0.6216 | extracted core | met |
+| evm | ≤ 4 | % | 2.162 | 2.8 | 2.091 | 3.161 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
@@ -74,7 +73,7 @@ lever (design notes).
 | bias_reference_loop | ≤ -3 | dB | -3.993 | -4.341 | -3.937 | -4.107 | schematic | met |
 | driver_reference_loop | ≤ -3 | dB | -3.205 | -3.666 | -3.257 | -3.252 | schematic | met |
 | driver_device_voltage | ≤ 1.98 | V | 1.356 | 1.274 | 1.217 | 1.47 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -38.8 | -38.78 | -44.74 | -33.66 | model | met |
+| model_sideband | ≤ -28 | dBc | -38.41 | -38.76 | -44.47 | -33.51 | model | met |
 
 The drawn core's own configurations, `signoff/phase_modulator.toml` and `signoff/upmixer.toml`, end SIGNOFF PASS:
 zero DRC errors in Magic and KLayout, an LVS match, and the branch resistance (283.3 ohm) and env-side switch
@@ -85,18 +84,19 @@ sequencer_tb.
 
 ![Three-level output at tt](doc/chain_output.png)
 
-The chain bench at tt (first cut, before the slow-corner rebuild): the env source's seeded three-level stream and the
+The chain bench at tt in the clean-clone run of commit c750aa8: the env source's seeded three-level stream and the
 carrier at rf_out with its demodulated amplitude.
 
 ## Use
 
 The main job runs the whole chain at the typical corner on its embedded seeded three-level stream, prints its
-figures and writes `build/chain_output.png` (`make figures` copies it into doc/):
+figures and writes `build/chain_output.png`:
 
     make chain
 
-`make model-figure` runs the model's block runs at the typical corner and writes `build/model_output.png`, the
-carrier's phase error against the baseband phase and the envelope step response, with the EVM and ACLR.
+After `make test`, `make figures` redraws the README's and the datasheet's curves in doc/ from that whole run (the
+chain at tt, the output spectrum at tt, the compression curve at ss_hot, the model's phase error and envelope step
+at tt), and runs A/B at every trim code in both modes at tt, which CI does not run.
 
 The tests run the measurement unit tests, then `signoff run` whole on each configuration in signoff/: the drawn
 phase_modulator and upmixer (kind analog: DRC, LVS and one row each on the extraction), then trilevel_tx:

@@ -91,6 +91,13 @@ closed at (Sequencer logic, below). The tester procedure is:
 5. Form D(e) = V(test_out, quadrant 0, e) - V(test_out, quadrant 2, e) and A/B_dc = (D(0.5) - D(0.25)) / (D(0.25) - D(0)) for each code, and keep the code whose A/B_dc lies nearest 1.
 6. Pulse lo_i_p five times to return to RF mode, then lower test_en.
 
+![A/B against trim code at tt](trim_curve.png)
+
+A/B against trim code at tt, from test_out in the DC test and from rf_out in RF mode (the trim_curve bench, which
+CI does not run, on commit c750aa8). Over the 16 codes RF A/B falls from 1.040 to 0.999 and DC A/B from 0.981 to
+0.964. DC A/B stays below 1 at every code, so the search keeps code 0, where the modes stand 0.059 apart (rows
+trim_code_inside and dc_test_agreement, both pending).
+
 ## Sequencer logic
 
 rtl/sequencer.sv is synthesisable SystemVerilog. Its asynchronous reset is test_en, taken through an always_comb
@@ -106,7 +113,7 @@ with the slow and fast corners and a 5% derate in the SDC. The clock is lo_i_p a
 with 4 ns high, and a combinational generated clock sits on the clock gate's output. The kit has no 125 C Liberty
 for these cells, so the slow corner is ss_100C_1v60.
 
-| Figure | Value | Limit |
+| Figure (clean-clone CI of c750aa8) | Value | Limit |
 |---|---|---|
 | failures of sequencer_tb | 0 | 0 |
 | unknown output bits after reset | 0 | 0 |
@@ -120,7 +127,7 @@ benches still pulse lo_i_p every 2 ns, since the sequencer's model in ngspice ha
 
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` of the circuits and benches of commit ffde9b6 on
+Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit c750aa8 on
 2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic
 extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks benches
 without the core; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
@@ -142,8 +149,8 @@ five fixed-seed mismatch samples where the row has them.
 | compression_stretch | ≥ 6 | dBm |  |  | 4.755 |  | extracted core | stretch |
 | limiter_stability | ≥ 45 | deg | 85.11 | 111.5 | 83.32 | 92.02 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 0 | 1 | 1 | extracted core | pending |
-| model_agreement | ≤ 2 | dB | 0.7038 | 0.7017 | 9.726 | 0.7514 | extracted core | pending |
-| evm | ≤ 4 | % | 2.152 | 2.791 | 2.102 | 3.156 | model | stretch |
+| model_agreement | ≤ 2 | dB | 0.2214 | 0.4406 | 0.5982 | 0.6216 | extracted core | met |
+| evm | ≤ 4 | % | 2.162 | 2.8 | 2.091 | 3.161 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
@@ -170,7 +177,17 @@ five fixed-seed mismatch samples where the row has them.
 | bias_reference_loop | ≤ -3 | dB | -3.993 | -4.341 | -3.937 | -4.107 | schematic | met |
 | driver_reference_loop | ≤ -3 | dB | -3.205 | -3.666 | -3.257 | -3.252 | schematic | met |
 | driver_device_voltage | ≤ 1.98 | V | 1.356 | 1.274 | 1.217 | 1.47 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -38.8 | -38.78 | -44.74 | -33.66 | model | met |
+| model_sideband | ≤ -28 | dBc | -38.41 | -38.76 | -44.47 | -33.51 | model | met |
+
+![Output spectrum at tt](spectrum.png)
+
+The output's tones at tt, sample 1, with the phase rotating at +10 MHz at full envelope (sideband bench). The
+wanted tone is at LO + 10 MHz, the LO feedthrough at LO, and the sideband row judges every other tone from
+LO - 70 MHz to LO + 80 MHz.
+
+![Compression at ss_hot](compression.png)
+
+Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench), with the 1 dB compression point.
 
 ## Power
 
@@ -223,20 +240,17 @@ one.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model sideband (dBc) | -38.8 | -38.8 | -44.7 | -33.7 |
-| EVM, aligned (%) | 2.15 | 2.79 | 2.10 | 3.16 |
-| EVM, not aligned (%) | 3.42 | 3.81 | 3.31 | 4.20 |
-| ACLR at 20 MHz (dB) | -31.5 | -30.6 | -31.6 | -30.7 |
+| model sideband (dBc) | -38.4 | -38.8 | -44.5 | -33.5 |
+| EVM, aligned (%) | 2.16 | 2.80 | 2.09 | 3.16 |
+| EVM, not aligned (%) | 3.50 | 3.91 | 3.39 | 4.24 |
+| ACLR at 20 MHz (dB) | -31.5 | -30.6 | -31.6 | -30.6 |
 | envelope-to-output delay d_env (ns) | 0.52 | 0.52 | 0.52 | 0.51 |
-| phase-to-output delay d_phase (ns) | 1.02 | 1.10 | 1.11 | 0.89 |
+| phase-to-output delay d_phase (ns) | 0.93 | 0.96 | 0.98 | 0.85 |
 | output noise floor (dBm/Hz, estimate) | -154.0 | -156.7 | -154.8 | -153.4 |
 
 A user's digital front end aligns the two paths by delaying the phase against the stream by d_env - d_phase plus
 its own modulator's delay. The sideband bench compares the model's sideband with the transistors' at each corner
-and sample: they agree within 0.05 to 0.87 dB in 18 of the 20 runs. At ss_hot samples 2 and 3 the transistors read
--44.8 and -43.3 dBc, and the model's worst tone is order 6 at -35.1 and -41.1 dBc (9.7 and 2.2 dB apart): the 16
-sampled phases carry a ±2 degree scatter there that longer averaging windows do not remove, and orders 16 apart
-alias onto each other at 16 phases. The row model_agreement stands in the pending list.
+and sample: they agree within 0.03 to 0.62 dB over the twenty runs (row model_agreement).
 
 ![Chain model at tt](model_output.png)
 
@@ -271,33 +285,33 @@ devices and high resistors and capacitors. The mismatch samples run only at the 
 
 ## Run time
 
-The whole `signoff run` of the circuits and benches of commit ffde9b6 took 326 minutes of one core, counted bench
-by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec` (two scratch runs
-shared the cores for part of it, which inflates the times a little):
+The whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit c750aa8 took 307 minutes of
+one core, counted bench by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec`:
 
 | Bench | Runs | Minutes of one core |
 |---|---|---|
-| sideband | 20 | 212.2 |
-| abtrim | 4 | 35.1 |
-| leakage | 20 | 17.4 |
-| chain | 4 | 16.4 |
-| model | 4 | 13.5 |
-| startup | 4 | 10.6 |
-| lo_buffer_tb | 20 | 7.1 |
-| trim_bias_tb | 4 | 3.3 |
-| sequencer_flow | 1 | 3.0 |
-| lo_buffer_test_tb | 4 | 3.0 |
-| limiter_tb | 4 | 1.6 |
-| settling | 1 | 1.5 |
-| compression | 1 | 1.3 |
-| stability | 4 | 0.2 |
+| sideband | 20 | 197.9 |
+| abtrim | 4 | 29.6 |
+| model | 4 | 19.2 |
+| leakage | 20 | 15.9 |
+| chain | 4 | 14.1 |
+| startup | 4 | 10.3 |
+| lo_buffer_tb | 20 | 6.9 |
+| trim_bias_tb | 4 | 3.4 |
+| sequencer_flow | 1 | 2.8 |
+| lo_buffer_test_tb | 4 | 2.7 |
+| limiter_tb | 4 | 1.5 |
+| settling | 1 | 1.3 |
+| compression | 1 | 1.1 |
+| stability | 4 | 0.1 |
 | bias_stability | 4 | 0.1 |
 | driver_loop | 4 | 0.1 |
 | pm_switch | 4 | 0.1 |
 | sequencer_tb | 1 | 0.0 |
-| all | 108 | 326.4 |
+| all | 108 | 307.1 |
 
-The sideband bench's twenty runs take about two thirds: each is the 120 ns chain run and the model's 35 ns block run
-of the phase transfer at the same corner and sample. With the model, the sequencer's flow and the two drawn cells'
-configurations, the whole CI is over the 30 minutes aimed at on 8 cores, and a machine with 2
-cores would pass the 120-minute cut.
+The sideband bench's twenty runs take about two thirds: each is the 120 ns chain run and the model's 54 ns block run
+of the phase transfer at the same corner and sample. The whole `.ci/run`, with the set-up, the unit tests and the
+two drawn cells' configurations, took 48.4 minutes on 8 cores, over the 30 minutes aimed at (listed as ci_time), and
+a machine with 2 cores would pass the 120-minute cut. Starting the sideband window at 12 ns in place of 20 ns would
+save about a twentieth, but moved one sample's figure by 0.75 dB at ss_cold, so it was not taken.
