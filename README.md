@@ -23,12 +23,15 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 ## Results
 
 Figures from the clean-clone `.ci/run` of commit c750aa8 on 2026-12-21 (HOME empty, 48.4 minutes on 8 cores, exit 0,
-SIGNOFF OPEN for trilevel_tx and SIGNOFF PASS for the two drawn cells). Rows marked "extracted core" ran with the drawn phase_modulator and upmixer from their Magic extraction
-(fingers merged) and every other block as its schematic; rows marked "schematic" ran on benches without the core;
-"model" rows are figures of the chain model from block runs on the extracted core; "RTL" and "sky130hd flow" rows
-are the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's five fixed-seed
-mismatch samples where the row has them. Rows marked pending stand in `signoff/pending` with their reasons: power,
-the DC test's agreement, settling, start-up at ss_cold and the trim's lever (design notes).
+SIGNOFF OPEN for trilevel_tx and SIGNOFF PASS for the two drawn cells). Rows marked "extracted core" ran with the
+drawn phase_modulator and upmixer from their Magic extraction (fingers merged) and every other block as its
+schematic; rows marked "schematic" ran on benches without the core; "model" rows are figures of the chain model from
+block runs on the extracted core; "RTL" and "sky130hd flow" rows are the sequencer's Icarus bench and its stock-flow
+run. Each cell is the worst over that corner's five fixed-seed mismatch samples where the row has them. Rows marked
+pending stand in `signoff/pending` with their figures and reasons: power, dc_test_agreement, settling, startup at
+ss_cold, test_bias_shift, trim_code_inside, limiter_output_level and bias_startup (design notes). The commit after
+it, e1dabf8, whose own clean-clone run gave the same table, changed only documents, plots and a bench that CI does
+not run.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
