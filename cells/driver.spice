@@ -8,7 +8,7 @@ xwide_a mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=
 xwide_b mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
 xwide_c mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
 xwide_d mirror bias_wide degenerate vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98
-xdegenerate degenerate vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1.56  $ about 0.59 kohm, 0.21 mA a branch and 13.5 mA in the stage at tt, inside the power budget
+xdegenerate degenerate vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1.56  $ about 0.59 kohm, 0.21 mA a branch at tt
 xpdiode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide, so the k branch keeps vds at ss_cold
 xpfeed bias mirror vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xcbias bias vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF; more slows the loop's start
@@ -22,12 +22,12 @@ xkick mirror wake vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * Take the gate feed from a leg of its own, so charging the coil return never loads the reference loop, which
 * stalled for 20 ns near its start point when it carried that load.
 xpout bias_out mirror vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ a copy of the reference branch
-xnout bias_out bias_out vssa vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.3 ad=1.36 as=1.36 pd=9.98 ps=9.98  $ a copy of the reference device; at half width it sat 17 mV high, and the stage drew 1.3 mA more
+xnout bias_out bias_out vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1/45 of the main device: 10.4 mA in the stage at tt
 
 * output leg boost while the timer runs
 xpboost_switch boost_p boost_p_gate vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xpboost bias_out mirror boost_p vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ four times the leg, about 1 mA into the gate feed
-xnboost bias_out bias_out boost_n vssa sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ the boost's density with its switch's drop, so bias_out holds its level
+xnboost bias_out bias_out boost_n vssa sky130_fd_pr__nfet_01v8 w=34 l=0.3 ad=9.86 as=9.86 pd=68.58 ps=68.58  $ the boost's density with its switch's drop, so bias_out holds its level
 xnboost_switch boost_n boost_n_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * start-up timer
@@ -42,12 +42,12 @@ xboost_n_gate boost_n_gate boost_p_gate vdda vssa driver_inverter
 * gate feed
 xriso bias_out coil_return vssa sky130_fd_pr__res_high_po w=1 l=1.55  $ 0.5 kohm, 2.6 GHz at the coil return stays 30 dB below the gate
 xcreturn coil_return vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, the coil's ac ground
-lgate coil_return gate_coil 5.3n  $ resonates near 2.2 GHz with cgs and the input capacitor: 1.2 dB more gain than at 5.8 nH, and the d2s still sees about 280 ohm at 2.6 GHz
+lgate coil_return gate_coil 4.6n  $ less than 5.3 nH for the 450 um device's larger cgs, so the gate tank stays below the carrier
 rgate gate_coil gate 10.8  $ q 8 at 2.6 GHz
 xcin in gate sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF
 
 * stage
-xmain cascode gate vssa vssa sky130_fd_pr__nfet_01v8 w=300 l=0.3 ad=87 as=87 pd=600.58 ps=600.58  $ 14 mA at gm/id about 5, l=0.3 so it and the reference follow square law alike
+xmain cascode gate vssa vssa sky130_fd_pr__nfet_01v8 w=450 l=0.3 ad=130.5 as=130.5 pd=900.58 ps=900.58  $ 23 uA/um: more gm per mA than 300 um at 14 mA, and the gain change stays under 0.13 dB at ff_cold; l=0.3 so it and the reference follow square law alike
 xcascode drain vdda cascode vssa sky130_fd_pr__nfet_01v8 w=336 l=0.15 ad=97.4 as=97.4 pd=672.58 ps=672.58  $ wide, so its vgs at the current peak leaves the main device out of triode: op1db 3.7 dBm at ss_hot against 2.9 at 224 um
 
 * load

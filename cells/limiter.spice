@@ -66,8 +66,8 @@ xcross cross gate vss sky130_fd_pr__res_high_po w=0.35 l=24.16
 .subckt limiter_taper in taper out vdd vss
 xn1 first in vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper about 3 a stage
 xp1 first in vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn2 taper first vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2 taper first vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn3 out taper vss vss sky130_fd_pr__nfet_01v8 w=5.714 l=0.15 m=7 ad=1.6571 as=1.6571 pd=12.008 ps=12.008  $ 40/96 into about 0.5 pF of mixer gates and wire
-xp3 out taper vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn2 taper first vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp2 taper first vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn3 out taper vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 30/72 into the 140 um quad's gates and wire: 0.94 of vdd at ss_cold, where 24/56 gave 0.86
+xp3 out taper vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends

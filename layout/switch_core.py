@@ -104,7 +104,7 @@ def tap_strip(cell, left, right, y, reach):
     """A substrate tap along a gate channel, joined in local interconnect to a metal-3 spine at x = reach."""
     rect(cell, TAP, left, y - 0.25, right, y + 0.25)
     rect(cell, PPLUS, left - 0.125, y - 0.375, right + 0.125, y + 0.375)
-    cuts(cell, LICON, left + 0.06, y - 0.085, right - 0.06, y + 0.085, 0.17, 0.17)
+    cuts(cell, LICON, left + 0.08, y - 0.085, right - 0.08, y + 0.085, 0.17, 0.17)
     rect(cell, LOCAL, min(left, reach), y - 0.085, max(right, reach), y + 0.085)
     rect(cell, LOCAL, reach - 0.2, y - 0.2, reach + 0.2, y + 0.2)
     rect(cell, MCON, reach - 0.085, y - 0.085, reach + 0.085, y + 0.085)
@@ -236,11 +236,12 @@ def phase_modulator():
     return cell
 
 
-def upmixer():
+def upmixer(fingers=28):
+    # a multiple of four, so every row holds the same share of each switch
     cell = gdstk.Cell("upmixer")
     pattern = ["up_p", "env", "up_n", "dummy"]
     x0 = 0.0
-    right = x0 + 54 * PITCH
+    right = x0 + (fingers + 2) * PITCH
     left_spines = {"env": x0 - SPINE, "up_p": x0 - 2 * SPINE, "lo_p": x0 - 3 * SPINE}
     right_spines = {"dummy": right + SPINE, "up_n": right + 2 * SPINE, "lo_n": right + 3 * SPINE}
     ground = x0 - 4 * SPINE
@@ -251,10 +252,10 @@ def upmixer():
     for pair, mirrored in enumerate((True, False)):
         base = pair * 20.6
         drains, gates = ["up_p"], [None]
-        for j in range(53):
-            drains.append(pattern[(52 - j) % 4 if mirrored else j % 4])
-        for i in range(52):
-            gates.append("lo_p" if ((51 - i) if mirrored else i) % 2 == 0 else "lo_n")
+        for j in range(fingers + 1):
+            drains.append(pattern[(fingers - j) % 4 if mirrored else j % 4])
+        for i in range(fingers):
+            gates.append("lo_p" if ((fingers - 1 - i) if mirrored else i) % 2 == 0 else "lo_n")
         drains.append("up_p")
         gates.append(None)
         # swap the outputs' and the LO tracks between sets, so each output sees the same wiring coupling
@@ -276,7 +277,7 @@ def upmixer():
     bottom = -8.0
     for k in range(4):
         top = resistor(cell, x0 + 4.0 + k * 7.2, bottom, 5.73, 2.24)
-    rect(cell, METAL[1], x0 + 1.0, top - 0.3, right_spines["dummy"], top + 0.3)
+    rect(cell, METAL[1], x0 + 1.0, top - 0.3, max(right_spines["dummy"], x0 + 28.5), top + 0.3)
     stack(cell, right_spines["dummy"], top, 1, 3)
     spine_tracks["dummy"].append(top)
     rect(cell, METAL[1], ground, bottom - 0.3, x0 + 27.0, bottom + 0.3)
