@@ -21,7 +21,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out) i(vsupply) i(vsupplya) v(supply) v(supplya) v(env_source) v(xdut.ph_ip) v(xdut.ph_in) v(xdut.ph_qp) v(xdut.ph_qn) v(vdda) v(xdut.xdriver.drain) v(xdut.xdriver.cascode) v(xdut.xdriver.gate)
-tran 2p 62n 0 4p
+tran 2p 62n 0 8p
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt v(rf_out) i(vsupply) i(vsupplya) v(supply) v(supplya) v(env_source) v(xdut.ph_ip) v(xdut.ph_in) v(xdut.ph_qp) v(xdut.ph_qn) v(vdda) v(xdut.xdriver.drain) v(xdut.xdriver.cascode) v(xdut.xdriver.gate)

@@ -21,7 +21,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out)
-tran 2p 14n 0 4p
+tran 2p 14n 0 8p
 set wr_singlescale
 set wr_vecnames
 wrdata leakage.txt v(rf_out)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 
 from . import dctest, phasor, timing, waveform
-from .deck import simulate
+from .deck import RF_STEP, simulate
 from .deck import preamble as shared_preamble
 from .post import CARRIER, PHASES, SWITCH_ON, say
 
@@ -170,7 +170,7 @@ def rf_test(code):
     lines += [f'.include "{Path.cwd()}/benches/lo.spice"', f"venv env_source 0 {line.pwl('env')}", "vtest test_en 0 0",
               *[f"vtrim{bit} trim{bit} 0 {'{vdda}' if bits[f'trim{bit}'] else 0}" for bit in range(4)],
               ".control", "set num_threads=1", f"save v(rf_out) v(xdut.d2s_out) {' '.join(BIASES)}",
-              f"tran 2p {stop:.6g} 0 4p", "set wr_singlescale", "set wr_vecnames",
+              f"tran 2p {stop:.6g} 0 {RF_STEP}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata rf{code}.txt v(rf_out) v(xdut.d2s_out) {' '.join(BIASES)}", ".endc"]
     data = waveform.read(simulate(f"rf{code}", lines), ["time", "v(rf_out)", "v(xdut.d2s_out)", *BIASES])
     ends = [RF_START + index * RF_HOLD for index in range(len(LEVELS))]

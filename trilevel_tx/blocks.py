@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 
 from . import phasor, waveform
-from .deck import preamble, simulate
+from .deck import RF_STEP, preamble, simulate
 from .post import CARRIER
 
 # phase steps
@@ -65,7 +65,7 @@ def phase_transfer(name="phase"):
     lines += [f'.include "{Path.cwd()}/benches/lo.spice"', *stepped_baseband(phases, PHASE_START, PHASE_HOLD),
               "venv env_source 0 0.5", *code_8(),
               ".control", "set num_threads=1", "save v(rf_out) v(xdut.lo_p) v(xdut.lo_n)",
-              f"tran 2p {stop:.6g} 0 5p", "set wr_singlescale", "set wr_vecnames",
+              f"tran 2p {stop:.6g} 0 {RF_STEP}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt v(rf_out) v(xdut.lo_p) v(xdut.lo_n)", ".endc"]
     data = waveform.read(simulate(name, lines), ["time", "v(rf_out)", "v(xdut.lo_p)", "v(xdut.lo_n)"])
     time, drive, output = data["time"], data["v(xdut.lo_p)"] - data["v(xdut.lo_n)"], data["v(rf_out)"]
@@ -103,7 +103,7 @@ def envelope_steps(name="levels"):
     lines += [f".param rate = 0 phase = {LEVEL_PHASE}", f'.include "{Path.cwd()}/benches/baseband.spice"',
               f'.include "{Path.cwd()}/benches/lo.spice"',
               "venv env_source 0 pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")", *code_8(),
-              ".control", "set num_threads=1", "save v(rf_out)", f"tran 2p {stop + 0.2e-9:.6g} 0 4p",
+              ".control", "set num_threads=1", "save v(rf_out)", f"tran 2p {stop + 0.2e-9:.6g} 0 {RF_STEP}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(rf_out)", ".endc"]
     data = waveform.read(simulate(name, lines), ["time", "v(rf_out)"])
     time, value = data["time"], data["v(rf_out)"]

@@ -2,6 +2,10 @@ import os
 import subprocess
 from pathlib import Path
 
+# Cap the carrier runs' step at 8 ps, about 48 points a carrier period: against 4 ps a chain run took a fifth
+# less time, the sideband tones at -40 dBc moved under 0.4 dB and the wanted level 0.01 dB.
+RF_STEP = "8p"
+
 
 def preamble(title):
     """Title, kit header, netlist and the shared sources of a command bench's deck, without the baseband."""
