@@ -163,10 +163,14 @@ covers it:
    * - F2
      - Power is 69.28 mW at tt, 1% under the limit, which leaves no current for F1.
      - high
-     - Not met. The fixes of F1 and F4 raise power (LO buffer 6.4 mA, limiter 14.4 mA, D2S centred at 4.0 mA,
-       whose stack current rises to 11.4 mA at full envelope). The upmixer gates stay at 260 um because
-       env_switch_resistance holds them at 10 ohm.
-     - Row power (``chain`` at tt), pending with its figure.
+     - Met. The fixes of F1 and F4 had raised power to 78.0 mW (LO buffer 6.4 mA, limiter 14.4 mA, D2S
+       centred at 4.0 mA, whose stack current rises to 11.4 mA at full envelope). The quad is halved to 140 um,
+       as the review of the fixes found 65 mW needs, the limiter's taper narrowed to it, and the driver runs at
+       10.4 mA from a 450 um device on the 1.4 dB of gain that the lighter quad gives: 64.6 mW at tt. The
+       env-side switch reads 17.6 ohm at ss_hot against the 10 ohm rule, which stands unmet; the quad alone
+       moved RF A/B by 0.023 to 0.026 at tt and ss_hot, not the 0.005 estimated, and the DC test's A/B by
+       under 0.001.
+     - Row power (``chain`` at tt); row env_switch_resistance, pending.
    * - F3
      - The trim taps move 21.6 mV at tt and 47 mV at ss_hot between RF mode and the DC test.
      - high
@@ -295,8 +299,9 @@ decks:
    * - G9
      - A taper into 0.6 pF of upmixer gates puts the limiter near 12.5 mA and the chip near 66 to 67 mW.
      - medium
-     - Confirmed and worse: 14.4 mA in the limiter and 78.0 mW at tt (F2).
-     - Row power, pending.
+     - Confirmed and worse: 14.4 mA in the limiter and 78.0 mW at tt. Fixed with the quad at 140 um and a
+       30/72 taper (F2).
+     - Row power.
    * - G10
      - With both pins of a pair high and no mismatch, releasing force leaves the latch undecided: both phases
        above vdd/2 for 1.56 ns at tt.

@@ -54,11 +54,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Stage currents cut by a third.** 4 um stages on 5 kohm loads saved 0.6 mA at tt but left ss_cold with 2 cycles of 16 over 6 ns. Not kept.
 
+**Taper narrowed to the halved quad.** With the taper kept at 40/96 into the 140 um quad, lo_p reached 0.99 of vdd at ss_cold (limiter_tb) and the taper still drew 7.6 mA at tt. 24/56 with an 8/20 middle stage saved 2.6 mW more but left 0.86 of vdd at ss_cold. Kept: 30/72 with a 10/25 middle stage, 0.94 of vdd at ss_cold and at least 0.97 elsewhere.
+
 **One subcircuit a stage.** The gain stages are one parameterised subcircuit, limiter_gain, and the stability bench probes each of the twelve loops through it; ngspice reads `$loop.vprobe` as one variable name, so the bench builds the probe names from variables of their own.
 
 ## upmixer
 
 **Env-side switch at 12.4 ohm at ss_hot.** At 200 um the switch passing 0.5 V with its gate at 1.62 V and 125 C missed the 10 ohm rule of the plan. Fix: 260 um, 9.6 ohm at ss_hot (pm_switch bench).
+
+**Quad halved for power.** At 260 um the quad's gates and wiring took about 5.4 mA of the taper's 10.3 mA at tt, and the chain drew 78.0 mW. The design review found that 65 mW needs the quad halved on both sides, at the cost of the 10 ohm rule. Fix: 140 um a switch (28 fingers, seven in each of the four rows). The env-side switch reads 17.6 ohm at ss_hot (pm_switch, env_switch), so the row env_switch_resistance stands unmet in the pending list. Its measured cost, with the quad alone changed (abtrim at tt and ss_hot): RF A/B at code 8 fell from 1.014 to 0.988 at tt and from 1.003 to 0.980 at ss_hot (0.015 and 0.013 at the D2S output), three to five times the review's 0.005, while the DC test's A/B stayed within 0.0005. So RF A/B moved towards the DC test's, and ab_dc_error at ss_hot fell from 0.117 to 0.092. The halved quad also loads up_p and up_n less: full level rose 1.4 dB at every corner (chain: -0.25 dBm at ss_hot, 3.18 at tt) before the driver was cut.
 
 **Extracted wiring on lo_p, lo_n, up_p and up_n.** The drawn upmixer adds 72 fF on each of lo_p and lo_n and 126 to 133 fF on each of up_p and up_n, against 30 and 20 fF estimated, and the whole chain's full level fell about 1 dB at every corner, to -2.65 dBm at ss_hot. Fix: the driver's gate coil from 5.8 to 5.3 nH, about 1.2 dB more gain at 2.6 GHz.
 
@@ -144,6 +148,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Wider short device at 7 to 10 mA.** At 450 um and l=0.15 the gain change fell to 0.04 to 0.10 dB at tt and ss_hot, but ff_cold compressed by 0.33 to 0.36 dB at 3.8 to 4.1 dBm whatever the current (15.6 mA gave 0.35 dB), and ss_cold, where the constant-gm reference gives half of tt's current, expanded by 0.21 to 0.40 dB. At l=0.3 and 450 to 600 um the stage stayed linear (0.02 to 0.07 dB) but full level at ss_hot fell to -2.8 and -4.3 dBm on driver_tb; a 1 pF input capacitor gave the gain back and the compression with it (0.15 to 0.33 dB). Not kept. Cause, for the power row: the stage's linearity is set at the corner with the highest output, ff_cold, where full level sits about 6 dB above ss_hot's; the first cut's 15 mA there keeps 0.11 dB. A driver of 8 to 9 mA, which 65 mW needs, would need that spread cut to about 3 dB. The row power stays pending at 78.0 mW.
 
+**Wide main device at 10.4 mA, with the halved quad.** The attempt at l=0.3 and 450 um (output leg 10 um, 4.6 nH gate coil) had stayed linear but left full level at ss_hot at -2.8 dBm on driver_tb. With the quad halved, the chain gives 1.4 dB more at every corner, and the same driver reads -1.50 dBm at ss_hot and 1.15 at tt in the chain, a gain change of at most 0.085 dB (abtrim), compression at +3.81 dBm at ss_hot and 10.4 mA at tt against 14.6. Kept. The old driver with the halved quad would have seen 0.18 to 0.20 dB of gain change at ss_cold and ff_cold on driver_tb, where the full level had risen.
+
 ## sequencer
 
 **No reset with test_en low from time zero.** The registers reset on the falling edge of test_en in simulation, and a test_en held low from the start gives none, so every output stayed unknown in Icarus (reset_unknowns 6) and in ngspice under d_cosim, while silicon resets by level from power-up. A simulation-only wrapper that held test_en high for the first picosecond served the ngspice benches but not the reset test. Fix: test_en reaches the registers through an always_comb wire, which the language runs once at time zero after the registers' processes have started, so the low level arrives as an edge; it synthesises to a wire. The wrapper is gone.
@@ -158,7 +164,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Supply ring near 0.8 GHz.** The package's 1 nH against about 41 pF of plain decoupling rang with a Q near 10: vdda swung 110 mV for several nanoseconds after each operating point and the RF bias taps followed it, and on vdd the limiter's resistor loads passed it on as common mode. Fix: each domain has a second 36 pF behind 5 ohm of res_high_po, about the ring's characteristic impedance.
 
-**Power over 70 mW after the slow-corner fixes.** The rebuilt LO buffer draws 6.1 mA against 4.4, the limiter's fifth stage 0.6 mA more, and the D2S is now centred at 4.1 mA at code 8; the D2S stack current rises with the envelope's common mode to 7.0 mA at mid level and 11.4 mA at full level at tt (scratch deck of the quad, D2S and driver), so the chain draws 78.0 mW at tt. The upmixer gates, which most of the limiter's current charges, cannot shrink while env_switch_resistance holds them at 10 ohm. Not fixed; the row power stands in the pending list with its figure.
+**Power over 70 mW after the slow-corner fixes.** The rebuilt LO buffer draws 6.1 mA against 4.4, the limiter's fifth stage 0.6 mA more, and the D2S is now centred at 4.1 mA at code 8; the D2S stack current rises with the envelope's common mode to 7.0 mA at mid level and 11.4 mA at full level at tt (scratch deck of the quad, D2S and driver), so the chain draws 78.0 mW at tt. The upmixer gates, which most of the limiter's current charges, cannot shrink while env_switch_resistance holds them at 10 ohm. Fix, in three parts (chain at tt): the quad halved to 140 um (73.4 mW), the limiter's taper narrowed to it (about 72 mW) and the driver at 10.4 mA from a 450 um device (64.58 mW). The price is the env-side switch at 17.6 ohm at ss_hot against the 10 ohm row, which stands unmet in the pending list.
+
+**Whole run over 30 minutes on 8 cores.** The clean-clone CI took 48.4 minutes: 314 minutes of one core for trilevel_tx, of which the sideband bench's twenty runs (a 120 ns chain run and the model's 54 ns block run each) took 210. One 120 ns chain run at tt took 283 s alone on the machine (159,336 iterations). Tried: a 12 ns settle in place of 20 ns moved ss_cold sample 2 by 0.75 dB, not kept; an 8 ps step cap in place of 4 ps took 228 s with the sideband tones within 0.4 dB, kept for every carrier run; the sequencer built with Verilator for d_cosim in place of Icarus took the same 159,319 iterations and 283 s, because the cost lies in the bridges' events and the iterations they add, not in the logic simulator, not kept; Gear integration at 8 ps took 369 s against 322 s under the same load, not kept. With static sources in place of the sequencer the run took 202 s, but the chain must run the real sequencer. The row ci_time stands in the pending list.
 
 ## chain model
 
