@@ -58,6 +58,8 @@ figures: build
 	$(PYTHON) -m trilevel_tx.plots model $(RUN)/model/tt/model_parameters.json doc/model_output.png
 	signoff sim $(CONFIG) trim_curve --corner tt
 	$(PYTHON) -m trilevel_tx.plots trim $(TRIM)/trim_curve.txt doc/trim_curve.png
+	$(PYTHON_EXE) layout/picture.py
+	cp build/switch_core.png doc/switch_core.png
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
