@@ -99,7 +99,8 @@ figures and writes `build/chain_output.png`:
 
 After `make test`, `make figures` redraws the README's and the datasheet's curves in doc/ from that whole run (the
 chain at tt, the output spectrum at tt, the compression curve at ss_hot, the model's phase error and envelope step
-at tt), and runs A/B at every trim code in both modes at tt, which CI does not run.
+at tt), runs A/B at every trim code in both modes at tt, which CI does not run, and draws the switch core's picture
+with KLayout's Python module ($PYTHON_EXE).
 
 The tests run the measurement unit tests, then `signoff run` whole on each configuration in signoff/: the drawn
 phase_modulator and upmixer (kind analog: DRC, LVS and one row each on the extraction), then trilevel_tx:

@@ -22,7 +22,7 @@ sixteen-tap string hung on a replica of the common-source device.
 | lo_buffer | four identical chains: transmission-gate input mux with run, select and force on the static side, one interlock NAND2 cross-coupled with the pair's partner, five-inverter taper | vdd |
 | phase_modulator | eight two-switch branches, three-pole MIM ladder filter; drawn, common-centroid | passive |
 | limiter | level-shifting input network, five resistor-loaded nfet stages with cross resistors, a self-biased CMOS stage, taper with a cross-coupled pair | vdd |
-| upmixer | four nfet_01v8 switches of 260 um, 50 ohm res_high_po dummy; drawn, common-centroid | passive |
+| upmixer | four nfet_01v8 switches of 140 um, 50 ohm res_high_po dummy; drawn, common-centroid | passive |
 | d2s | compensated R-C dividers, CS and CD nfets stacked at one node, pfet lift of the CD gate | vdda |
 | trim_bias | string of 16 taps hung on a 1/60 replica of the whole CS-CD stack, referenced to constant gm less a Vgs/R share, nfet tree | vdda |
 | driver | constant-gm reference with an output leg of its own and a timed start-up boost, shunt-tuned gate, class-AB CS with cascode, band-pass load | vdda |
@@ -94,9 +94,9 @@ closed at (Sequencer logic, below). The tester procedure is:
 ![A/B against trim code at tt](trim_curve.png)
 
 A/B against trim code at tt, from test_out in the DC test and from rf_out in RF mode (the trim_curve bench, which
-CI does not run, on commit c750aa8). Over the 16 codes RF A/B falls from 1.040 to 0.999 and DC A/B from 0.981 to
-0.964. DC A/B stays below 1 at every code, so the search keeps code 0, where the modes stand 0.059 apart (rows
-trim_code_inside and dc_test_agreement, both pending).
+CI does not run, on commit 2184ad9). Over the 16 codes RF A/B falls from 1.018 to 0.975, crossing 1 between codes 4
+and 5, and DC A/B from 0.981 to 0.964. DC A/B stays below 1 at every code, so the search keeps code 0, where the
+modes stand 0.036 apart (rows trim_code_inside and dc_test_agreement, both pending).
 
 ## Sequencer logic
 
@@ -191,26 +191,30 @@ Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench), wi
 
 ## Power
 
-The supply currents at tt, from the same run's chain bench (the stream and the rotating phase running) and from the
-block benches at code 8:
+The supply currents at tt, from the same run's chain bench (the stream and the rotating phase running, averaged from
+the stream's first symbol) and from the block benches at code 8 (`signoff sim` at tt on the same commit):
 
 | Domain or block | Current at tt | Bench |
 |---|---|---|
-| vdd, LO domain | 20.2 mA | chain |
+| vdd, LO domain | 16.7 mA | chain |
 | lo_buffer, with the modulator's switch-gate charge | 6.4 mA | lo_buffer_tb |
-| limiter, into the upmixer's gates and wiring | 14.4 mA | limiter_tb |
-| vdda, RF domain | 23.1 mA | chain |
-| driver | 14.6 mA | driver_tb (`signoff sim`, tt) |
+| limiter, into the upmixer's gates and wiring | 10.7 mA | limiter_tb |
+| vdda, RF domain | 19.2 mA | chain |
+| driver | 10.4 mA | driver_tb |
 | d2s at zero envelope | 4.0 mA | trim_bias_tb |
 | trim_bias | 0.97 mA | trim_bias_tb |
 
 The D2S's stack current rises with the envelope's common mode, which both quad outputs carry: from 4.1 mA at zero
 to 7.0 mA at mid level and 11.4 mA at full level at tt in a scratch deck of the quad, D2S and driver (first lift
-pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 78.0 mW at tt
-against 70 mW; the row stands in the pending list.
+pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 64.6 mW at tt
+against 70 mW.
 
-The 10 ohm rule on the env-side switches is kept. Halving the upmixer would lower the limiter's current by about a
-third, but the env-side switch would reach about 19 ohm at ss_hot; its measured cost to A/B was not run.
+The quad's switches are 140 um, about half of what the plan's 10 ohm rule asks, because the quad's gates set most
+of the limiter's current. The env-side switch reads 17.6 ohm at ss_hot, and the row env_switch_resistance stands
+unmet in the pending list. With the quad alone changed (abtrim at tt and ss_hot on a scratch copy of 8d3511b), RF
+A/B at code 8 fell by 0.026 at tt and 0.023 at ss_hot, and A/B in the DC test moved by under 0.001, so the two
+modes came closer. The lighter quad saved 2.7 mA in the limiter's taper and gave 1.4 dB more gain at every corner,
+which let the driver run at 10.4 mA from a 450 um device instead of 14.6 mA from 300 um.
 
 ## Chain model
 
@@ -260,7 +264,7 @@ the envelope path's step response.
 ## Crossings
 
 The crossings of the specification's ranges that the locked corners leave out ran once outside CI
-(`make crossings`, signoff run of benches/crossings.toml on commit 07d0f00), each block on its shortest bench:
+(`make crossings`, signoff run of benches/crossings.toml on commit 2184ad9), each block on its shortest bench:
 ss at -40 C and 1.98 V with res and cap high (ss_cold_high), ff at 125 C and 1.62 V with res and cap low
 (ff_hot_low), ss at -40 C and 1.62 V with res and cap low (ss_passives_low), and ff at -40 C and 1.98 V with res and
 cap high (ff_passives_high).
@@ -269,17 +273,17 @@ cap high (ff_passives_high).
 |---|---|---|---|---|---|
 | lo_gap | ≥ 0 ps | 4.318 | 19.03 | 24.86 | 3.644 |
 | lo_phase_level | ≥ 0.9 | 1.044 | 1.031 | 1.015 | 1.041 |
-| limiter_swing | ≥ 0.9 | 1.025 | 0.9452 | 0.9754 | 1.02 |
+| limiter_swing | ≥ 0.9 | 1.024 | 0.9452 | 0.9784 | 1.02 |
 | limiter_cycles | ≤ 0 | 0 | 0 | 0 | 0 |
 | pm_switch_resistance | ≤ 300 ohm | 101.5 | 258.2 | 236.9 | 75.45 |
-| env_switch_resistance | ≤ 10 ohm | 3.65 | 8.896 | 7.522 | 2.727 |
-| d2s_current | 3.2 to 4.8 mA | 4.178 | 3.596 | 5.593 | 2.85 |
-| bias_startup | ≤ 30 ns | 28.87 | 19.78 | 28.1 | 32.22 |
-| driver_reference_loop | ≤ -3 dB | -3.634 | -3.483 | -3.454 | -3.881 |
-| compression | ≥ 3 dBm | 6.465 | 5.93 | 6.778 | 5.908 |
+| env_switch_resistance | ≤ 10 ohm | 6.777 | 16.39 | 13.82 | 5.064 |
+| d2s_current | 3.2 to 4.8 mA | 4.183 | 3.607 | 5.606 | 2.853 |
+| bias_startup | ≤ 30 ns | 28.84 | 20.48 | 28.08 | 32.18 |
+| driver_reference_loop | ≤ -3 dB | -3.633 | -3.463 | -3.44 | -3.879 |
+| compression | ≥ 3 dBm | 5.996 | 6.016 | 5.507 | 5.615 |
 
-Every block works at every crossing. Two rows miss there and are listed as open design cases: the D2S current at
-code 8 spreads to 5.59 mA with ss devices and low resistors and to 2.85 mA with ff devices and high resistors, since
+Every block works at every crossing. The env-side switch misses its 10 ohm rule there as at the locked corners (pending list). Two rows miss there and are listed as open design cases: the D2S current at
+code 8 spreads to 5.61 mA with ss devices and low resistors and to 2.85 mA with ff devices and high resistors, since
 the reference's constant-gm and Vgs/R shares both follow the resistor, and trim_bias takes 32.2 ns to start with ff
 devices and high resistors and capacitors. The mismatch samples run only at the four locked corners.
 
