@@ -88,7 +88,7 @@ and the part stands on the pending list (``signoff/pending``).
      - Open. A feed coil resonated at the drain with a series coil, a DC block and a shunt MIM at rf_out made the
        drain swing 0.84 of the load; the shunt-tuned gate of S7 then needed the gain back, and the retuned load
        without the shunt MIM makes the drain swing 1.35 times the load. A 336 um cascode raised compression at
-       ss_hot from +3.03 to +4.75 dBm.
+       ss_hot from +3.03 to +4.75 dBm; the driver at 10.4 mA for the power row gives +3.81 dBm.
      - ``compression`` at ss_hot (stretch row at +6 dBm unmet); row driver_gain_change.
    * - S4
      - Raising test_en with lo_i_p stopped high releases the reset and opens the clock gate together, so the
@@ -212,7 +212,8 @@ covers it:
      - The envelope overshoots about 13% at each step at tt.
      - medium
      - Not fixed. The gate tank sits near 2.2 GHz, below the carrier; damping or centring it settled in 1.1 to
-       1.4 ns at ss_cold but cost 1 dB of gain or loaded the D2S at 74 ohm (design notes, driver).
+       1.4 ns at ss_cold but cost 1 dB of gain or loaded the D2S at 74 ohm (design notes, driver). With the
+       halved quad and the 450 um driver the chain settles in 1.70 ns at ss_cold.
      - Row settling at ss_cold on the extracted core, pending.
    * - F10
      - The worst tt sideband is the image from mismatch, about 3.3 ps of skew between phases.

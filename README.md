@@ -22,72 +22,72 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit c750aa8 on 2026-12-21 (HOME empty, 48.4 minutes on 8 cores, exit 0,
-SIGNOFF OPEN for trilevel_tx and SIGNOFF PASS for the two drawn cells). Rows marked "extracted core" ran with the
-drawn phase_modulator and upmixer from their Magic extraction (fingers merged) and every other block as its
-schematic; rows marked "schematic" ran on benches without the core; "model" rows are figures of the chain model from
-block runs on the extracted core; "RTL" and "sky130hd flow" rows are the sequencer's Icarus bench and its stock-flow
-run. Each cell is the worst over that corner's five fixed-seed mismatch samples where the row has them. Rows marked
-pending stand in `signoff/pending` with their figures and reasons: power, dc_test_agreement, settling, startup at
-ss_cold, test_bias_shift, trim_code_inside, limiter_output_level and bias_startup (design notes). The commit after
-it, e1dabf8, whose own clean-clone run gave the same table, changed only documents, plots and a bench that CI does
-not run.
+Figures from the clean-clone `.ci/run` of commit 722b92a on 2026-12-21 (HOME empty, 36.8 minutes on 8 cores, two
+of them busy with other simulations for its first 12 minutes, exit 0, SIGNOFF OPEN for trilevel_tx and the upmixer,
+SIGNOFF PASS for the phase_modulator). Rows marked "extracted core" ran with the drawn phase_modulator and upmixer
+from their Magic extraction (fingers merged) and every other block as its schematic; rows marked "schematic" ran on
+benches without the core; "model" rows are figures of the chain model from block runs on the extracted core; "RTL"
+and "sky130hd flow" rows are the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that
+corner's five fixed-seed mismatch samples where the row has them. Rows marked pending stand in `signoff/pending`
+with their figures and reasons: dc_test_agreement, settling, env_switch_resistance, test_bias_shift,
+trim_code_inside and bias_startup (design notes). The commit after it changed only documents and plots.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.746 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.746 | -0.6187 | -1.878 | 4.108 | extracted core | met |
-| power | ≤ 70 | mW | 77.96 |  |  |  | extracted core | pending |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.04 | 0.9235 | 1.046 | 0.9466 | extracted core | met |
-| ab_untrimmed | reported |  | 1.014 | 0.902 | 1.003 | 0.9485 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.05918 | 0.01627 | 0.1166 | 0.007202 | extracted core | pending |
-| sideband | ≤ -28 | dBc | -38.07 | -28.9 | -32.32 | -32.81 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -44.01 | -36 | -41.05 | -37.91 | extracted core | met |
-| settling | ≤ 1.2 | ns |  | 1.915 |  |  | extracted core | pending |
-| compression | ≥ 3 | dBm |  |  | 4.755 |  | extracted core | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 4.755 |  | extracted core | stretch |
-| limiter_stability | ≥ 45 | deg | 85.11 | 111.5 | 83.32 | 92.02 | extracted core | met |
-| startup | ≥ 1 |  | 1 | 0 | 1 | 1 | extracted core | pending |
-| model_agreement | ≤ 2 | dB | 0.2214 | 0.4406 | 0.5982 | 0.6216 | extracted core | met |
-| evm | ≤ 4 | % | 2.162 | 2.8 | 2.091 | 3.161 | model | stretch |
+| full_level_typical | ≥ -3 | dBm | 1.136 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.136 | -1.329 | -1.515 | 2.889 | extracted core | met |
+| power | ≤ 70 | mW | 64.58 |  |  |  | extracted core | met |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.018 | 0.9652 | 1.014 | 0.946 | extracted core | met |
+| ab_untrimmed | reported |  | 0.9904 | 0.9423 | 0.9695 | 0.9485 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.03607 | 0.02962 | 0.08375 | 0.0081 | extracted core | pending |
+| sideband | ≤ -28 | dBc | -38.96 | -29.02 | -32.53 | -32.99 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -45.01 | -42.12 | -45.51 | -39.4 | extracted core | met |
+| settling | ≤ 1.2 | ns |  | 1.698 |  |  | extracted core | pending |
+| compression | ≥ 3 | dBm |  |  | 3.812 |  | extracted core | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 3.812 |  | extracted core | stretch |
+| limiter_stability | ≥ 45 | deg | 83.73 | 111.5 | 82.84 | 91.8 | extracted core | met |
+| startup | ≥ 1 |  | 1 | 1 | 1 | 1 | extracted core | met |
+| model_agreement | ≤ 2 | dB | 0.5709 | 0.6624 | 1.219 | 0.9356 | extracted core | met |
+| evm | ≤ 4 | % | 2.107 | 2.749 | 2.055 | 2.935 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
 | logic_slack_slow | ≥ 0 | ns | 0.8779 |  |  |  | sky130hd flow | met |
 | logic_slack_fast | ≥ 0 | ns | 0.2778 |  |  |  | sky130hd flow | met |
 | pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
-| env_switch_resistance | ≤ 10 | ohm | 4.866 | 7.522 | 9.571 | 2.727 | extracted core | met |
+| env_switch_resistance | ≤ 10 | ohm | 9.021 | 13.82 | 17.59 | 5.064 | extracted core | pending |
 | lo_gap | ≥ 0 | ps | 5.224 | 19.76 | 13.53 | 1.88 | schematic | met |
 | lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
-| iq_gap_rf | ≥ 0 | ps | 9.139 | 23.67 | 19.15 | 4.263 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 8.995 | 20.22 | 16.74 | 4.1 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 4.007 | 0.9518 | 7.478 | 3.394 | extracted core | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.01868 | 0.07712 | 0.02105 | 0.09273 | extracted core | met |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.04 | 3.875 | 3.82 | 4.211 | schematic | met |
+| iq_gap_rf | ≥ 0 | ps | 9.049 | 23.98 | 19.19 | 4.184 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 9.066 | 20.52 | 16.94 | 4.121 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 3.951 | 0.7518 | 7.452 | 3.34 | extracted core | pending |
+| driver_gain_change | ≤ 0.15 | dB | 0.002855 | 0.01782 | 0.0838 | 0.06362 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.047 | 3.881 | 3.828 | 4.218 | schematic | met |
 | trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.915 | 1.919 | 1.948 | extracted core | met |
-| d2s_lift_headroom | ≥ 0.2 | V | 0.599 | 0.4874 | 0.381 | 0.8212 | schematic | met |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.916 | 1.92 | 1.948 | extracted core | met |
+| d2s_lift_headroom | ≥ 0.2 | V | 0.6004 | 0.4881 | 0.3821 | 0.8228 | schematic | met |
 | test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
-| limiter_swing | ≥ 0.9 |  | 1.021 | 0.9937 | 0.9676 | 1.021 | extracted core | met |
-| limiter_output_level | ≥ 0.9 |  | 0.9762 | 0.7783 | 0.8568 | 1.011 | extracted core | pending |
+| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9962 | 0.9673 | 1.021 | extracted core | met |
+| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9371 | 0.9658 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 24.11 | 47.96 | 28.77 | 19.58 | schematic | pending |
-| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.36 | 78.83 | schematic | met |
-| bias_reference_loop | ≤ -3 | dB | -3.993 | -4.341 | -3.937 | -4.107 | schematic | met |
-| driver_reference_loop | ≤ -3 | dB | -3.205 | -3.666 | -3.257 | -3.252 | schematic | met |
-| driver_device_voltage | ≤ 1.98 | V | 1.356 | 1.274 | 1.217 | 1.47 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -38.41 | -38.76 | -44.47 | -33.51 | model | met |
+| bias_startup | ≤ 30 | ns | 24.05 | 47.91 | 28.73 | 19.51 | schematic | pending |
+| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.35 | 78.83 | schematic | met |
+| bias_reference_loop | ≤ -3 | dB | -3.996 | -4.348 | -3.938 | -4.112 | schematic | met |
+| driver_reference_loop | ≤ -3 | dB | -3.201 | -3.662 | -3.249 | -3.249 | schematic | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.287 | 1.209 | 1.193 | 1.363 | extracted core | met |
+| model_sideband | ≤ -28 | dBc | -38.82 | -39.86 | -46.42 | -34 | model | met |
 
-The drawn core's own configurations, `signoff/phase_modulator.toml` and `signoff/upmixer.toml`, end SIGNOFF PASS:
-zero DRC errors in Magic and KLayout, an LVS match, and the branch resistance (283.3 ohm) and env-side switch
-resistance (9.57 ohm) at ss_hot on the extraction. The planted faults are caught: two LO routes swapped in one
-modulator branch, by LVS; two trim bits swapped in the tree, by d2s_current; a wire estimate on one phase typed ten
-times too large, by the model's own sideband row; and two Gray steps of the sequencer in the wrong order, by
-sequencer_tb.
+The drawn core's own configurations are `signoff/phase_modulator.toml`, which ends SIGNOFF PASS, and
+`signoff/upmixer.toml`, which ends SIGNOFF OPEN: both have zero DRC errors in Magic and KLayout and an LVS match; the
+branch resistance reads 283.3 ohm at ss_hot on the extraction (met), and the env-side switch 17.6 ohm against 10,
+because the quad is halved to 140 um for the power row (pending list). The planted faults are caught: two LO routes
+swapped in one modulator branch, by LVS; two trim bits swapped in the tree, by d2s_current; a wire estimate on one
+phase typed ten times too large, by the model's own sideband row; and two Gray steps of the sequencer in the wrong
+order, by sequencer_tb.
 
 ![Three-level output at tt](doc/chain_output.png)
 
-The chain bench at tt in the clean-clone run of commit c750aa8: the env source's seeded three-level stream and the
+The chain bench at tt in the clean-clone run of commit 722b92a: the env source's seeded three-level stream and the
 carrier at rf_out with its demodulated amplitude.
 
 ## Use

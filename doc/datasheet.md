@@ -113,7 +113,7 @@ with the slow and fast corners and a 5% derate in the SDC. The clock is lo_i_p a
 with 4 ns high, and a combinational generated clock sits on the clock gate's output. The kit has no 125 C Liberty
 for these cells, so the slow corner is ss_100C_1v60.
 
-| Figure (clean-clone CI of c750aa8) | Value | Limit |
+| Figure (clean-clone CI of 722b92a) | Value | Limit |
 |---|---|---|
 | failures of sequencer_tb | 0 | 0 |
 | unknown output bits after reset | 0 | 0 |
@@ -127,7 +127,7 @@ benches still pulse lo_i_p every 2 ns, since the sequencer's model in ngspice ha
 
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit c750aa8 on
+Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 722b92a on
 2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic
 extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks benches
 without the core; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
@@ -136,48 +136,48 @@ five fixed-seed mismatch samples where the row has them.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.746 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.746 | -0.6187 | -1.878 | 4.108 | extracted core | met |
-| power | ≤ 70 | mW | 77.96 |  |  |  | extracted core | pending |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.04 | 0.9235 | 1.046 | 0.9466 | extracted core | met |
-| ab_untrimmed | reported |  | 1.014 | 0.902 | 1.003 | 0.9485 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.05918 | 0.01627 | 0.1166 | 0.007202 | extracted core | pending |
-| sideband | ≤ -28 | dBc | -38.07 | -28.9 | -32.32 | -32.81 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -44.01 | -36 | -41.05 | -37.91 | extracted core | met |
-| settling | ≤ 1.2 | ns |  | 1.915 |  |  | extracted core | pending |
-| compression | ≥ 3 | dBm |  |  | 4.755 |  | extracted core | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 4.755 |  | extracted core | stretch |
-| limiter_stability | ≥ 45 | deg | 85.11 | 111.5 | 83.32 | 92.02 | extracted core | met |
-| startup | ≥ 1 |  | 1 | 0 | 1 | 1 | extracted core | pending |
-| model_agreement | ≤ 2 | dB | 0.2214 | 0.4406 | 0.5982 | 0.6216 | extracted core | met |
-| evm | ≤ 4 | % | 2.162 | 2.8 | 2.091 | 3.161 | model | stretch |
+| full_level_typical | ≥ -3 | dBm | 1.136 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.136 | -1.329 | -1.515 | 2.889 | extracted core | met |
+| power | ≤ 70 | mW | 64.58 |  |  |  | extracted core | met |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.018 | 0.9652 | 1.014 | 0.946 | extracted core | met |
+| ab_untrimmed | reported |  | 0.9904 | 0.9423 | 0.9695 | 0.9485 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.03607 | 0.02962 | 0.08375 | 0.0081 | extracted core | pending |
+| sideband | ≤ -28 | dBc | -38.96 | -29.02 | -32.53 | -32.99 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -45.01 | -42.12 | -45.51 | -39.4 | extracted core | met |
+| settling | ≤ 1.2 | ns |  | 1.698 |  |  | extracted core | pending |
+| compression | ≥ 3 | dBm |  |  | 3.812 |  | extracted core | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 3.812 |  | extracted core | stretch |
+| limiter_stability | ≥ 45 | deg | 83.73 | 111.5 | 82.84 | 91.8 | extracted core | met |
+| startup | ≥ 1 |  | 1 | 1 | 1 | 1 | extracted core | met |
+| model_agreement | ≤ 2 | dB | 0.5709 | 0.6624 | 1.219 | 0.9356 | extracted core | met |
+| evm | ≤ 4 | % | 2.107 | 2.749 | 2.055 | 2.935 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
 | logic_slack_slow | ≥ 0 | ns | 0.8779 |  |  |  | sky130hd flow | met |
 | logic_slack_fast | ≥ 0 | ns | 0.2778 |  |  |  | sky130hd flow | met |
 | pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
-| env_switch_resistance | ≤ 10 | ohm | 4.866 | 7.522 | 9.571 | 2.727 | extracted core | met |
+| env_switch_resistance | ≤ 10 | ohm | 9.021 | 13.82 | 17.59 | 5.064 | extracted core | pending |
 | lo_gap | ≥ 0 | ps | 5.224 | 19.76 | 13.53 | 1.88 | schematic | met |
 | lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
-| iq_gap_rf | ≥ 0 | ps | 9.139 | 23.67 | 19.15 | 4.263 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 8.995 | 20.22 | 16.74 | 4.1 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 4.007 | 0.9518 | 7.478 | 3.394 | extracted core | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.01868 | 0.07712 | 0.02105 | 0.09273 | extracted core | met |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.04 | 3.875 | 3.82 | 4.211 | schematic | met |
+| iq_gap_rf | ≥ 0 | ps | 9.049 | 23.98 | 19.19 | 4.184 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 9.066 | 20.52 | 16.94 | 4.121 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 3.951 | 0.7518 | 7.452 | 3.34 | extracted core | pending |
+| driver_gain_change | ≤ 0.15 | dB | 0.002855 | 0.01782 | 0.0838 | 0.06362 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.047 | 3.881 | 3.828 | 4.218 | schematic | met |
 | trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.915 | 1.919 | 1.948 | extracted core | met |
-| d2s_lift_headroom | ≥ 0.2 | V | 0.599 | 0.4874 | 0.381 | 0.8212 | schematic | met |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.916 | 1.92 | 1.948 | extracted core | met |
+| d2s_lift_headroom | ≥ 0.2 | V | 0.6004 | 0.4881 | 0.3821 | 0.8228 | schematic | met |
 | test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
-| limiter_swing | ≥ 0.9 |  | 1.021 | 0.9937 | 0.9676 | 1.021 | extracted core | met |
-| limiter_output_level | ≥ 0.9 |  | 0.9762 | 0.7783 | 0.8568 | 1.011 | extracted core | pending |
+| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9962 | 0.9673 | 1.021 | extracted core | met |
+| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9371 | 0.9658 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 24.11 | 47.96 | 28.77 | 19.58 | schematic | pending |
-| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.36 | 78.83 | schematic | met |
-| bias_reference_loop | ≤ -3 | dB | -3.993 | -4.341 | -3.937 | -4.107 | schematic | met |
-| driver_reference_loop | ≤ -3 | dB | -3.205 | -3.666 | -3.257 | -3.252 | schematic | met |
-| driver_device_voltage | ≤ 1.98 | V | 1.356 | 1.274 | 1.217 | 1.47 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -38.41 | -38.76 | -44.47 | -33.51 | model | met |
+| bias_startup | ≤ 30 | ns | 24.05 | 47.91 | 28.73 | 19.51 | schematic | pending |
+| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.35 | 78.83 | schematic | met |
+| bias_reference_loop | ≤ -3 | dB | -3.996 | -4.348 | -3.938 | -4.112 | schematic | met |
+| driver_reference_loop | ≤ -3 | dB | -3.201 | -3.662 | -3.249 | -3.249 | schematic | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.287 | 1.209 | 1.193 | 1.363 | extracted core | met |
+| model_sideband | ≤ -28 | dBc | -38.82 | -39.86 | -46.42 | -34 | model | met |
 
 ![Output spectrum at tt](spectrum.png)
 
@@ -192,7 +192,8 @@ Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench), wi
 ## Power
 
 The supply currents at tt, from the same run's chain bench (the stream and the rotating phase running, averaged from
-the stream's first symbol) and from the block benches at code 8 (`signoff sim` at tt on the same commit):
+the stream's first symbol) and block benches at code 8; driver_tb, which CI does not run, ran with `signoff sim` at
+tt on commit e330634, whose cells are the same:
 
 | Domain or block | Current at tt | Bench |
 |---|---|---|
@@ -244,17 +245,17 @@ one.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model sideband (dBc) | -38.4 | -38.8 | -44.5 | -33.5 |
-| EVM, aligned (%) | 2.16 | 2.80 | 2.09 | 3.16 |
-| EVM, not aligned (%) | 3.50 | 3.91 | 3.39 | 4.24 |
-| ACLR at 20 MHz (dB) | -31.5 | -30.6 | -31.6 | -30.6 |
-| envelope-to-output delay d_env (ns) | 0.52 | 0.52 | 0.52 | 0.51 |
-| phase-to-output delay d_phase (ns) | 0.93 | 0.96 | 0.98 | 0.85 |
-| output noise floor (dBm/Hz, estimate) | -154.0 | -156.7 | -154.8 | -153.4 |
+| model sideband (dBc) | -38.8 | -39.9 | -46.4 | -34.0 |
+| EVM, aligned (%) | 2.11 | 2.75 | 2.06 | 2.94 |
+| EVM, not aligned (%) | 3.51 | 3.91 | 3.42 | 4.11 |
+| ACLR at 20 MHz (dB) | -31.6 | -30.7 | -31.5 | -31.0 |
+| envelope-to-output delay d_env (ns) | 0.49 | 0.48 | 0.49 | 0.46 |
+| phase-to-output delay d_phase (ns) | 0.88 | 0.92 | 0.95 | 0.76 |
+| output noise floor (dBm/Hz, estimate) | -154.8 | -158.1 | -155.0 | -154.6 |
 
 A user's digital front end aligns the two paths by delaying the phase against the stream by d_env - d_phase plus
 its own modulator's delay. The sideband bench compares the model's sideband with the transistors' at each corner
-and sample: they agree within 0.03 to 0.62 dB over the twenty runs (row model_agreement).
+and sample: they agree within 0.05 to 1.22 dB over the twenty runs (row model_agreement).
 
 ![Chain model at tt](model_output.png)
 
@@ -289,33 +290,34 @@ devices and high resistors and capacitors. The mismatch samples run only at the 
 
 ## Run time
 
-The whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit c750aa8 took 307 minutes of
+The whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 722b92a took 240 minutes of
 one core, counted bench by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec`:
 
 | Bench | Runs | Minutes of one core |
 |---|---|---|
-| sideband | 20 | 197.9 |
-| abtrim | 4 | 29.6 |
-| model | 4 | 19.2 |
-| leakage | 20 | 15.9 |
-| chain | 4 | 14.1 |
-| startup | 4 | 10.3 |
-| lo_buffer_tb | 20 | 6.9 |
-| trim_bias_tb | 4 | 3.4 |
-| sequencer_flow | 1 | 2.8 |
-| lo_buffer_test_tb | 4 | 2.7 |
-| limiter_tb | 4 | 1.5 |
-| settling | 1 | 1.3 |
-| compression | 1 | 1.1 |
+| sideband | 20 | 141.9 |
+| abtrim | 4 | 38.1 |
+| chain | 4 | 18.4 |
+| model | 4 | 10.7 |
+| leakage | 20 | 10.7 |
+| startup | 4 | 5.7 |
+| lo_buffer_tb | 20 | 4.9 |
+| trim_bias_tb | 4 | 2.3 |
+| sequencer_flow | 1 | 2.3 |
+| lo_buffer_test_tb | 4 | 1.9 |
+| settling | 1 | 1.0 |
+| limiter_tb | 4 | 1.0 |
+| compression | 1 | 0.9 |
 | stability | 4 | 0.1 |
 | bias_stability | 4 | 0.1 |
 | driver_loop | 4 | 0.1 |
-| pm_switch | 4 | 0.1 |
+| pm_switch | 4 | 0.0 |
 | sequencer_tb | 1 | 0.0 |
-| all | 108 | 307.1 |
+| all | 108 | 240.1 |
 
-The sideband bench's twenty runs take about two thirds: each is the 120 ns chain run and the model's 54 ns block run
-of the phase transfer at the same corner and sample. The whole `.ci/run`, with the set-up, the unit tests and the
-two drawn cells' configurations, took 48.4 minutes on 8 cores, over the 30 minutes aimed at (listed as ci_time), and
-a machine with 2 cores would pass the 120-minute cut. Starting the sideband window at 12 ns in place of 20 ns would
-save about a twentieth, but moved one sample's figure by 0.75 dB at ss_cold, so it was not taken.
+The sideband bench's twenty runs take about three fifths: each is the 120 ns chain run and the model's 54 ns block
+run of the phase transfer at the same corner and sample. Every carrier run caps its step at 8 ps; the whole took 307
+minutes of one core in the run of c750aa8. The whole `.ci/run`, with the set-up, the unit tests, the two drawn
+cells' configurations and the planted faults (318 s), took 36.8 minutes on 8 cores, two of which ran other
+simulations for its first 12 minutes. That is over the 30 minutes aimed at (listed as ci_time; the attempts are in
+the design notes). A machine with 2 cores was not tried.

@@ -80,6 +80,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **D(0) at -25 mV, D(0.5)/D(0.25) at 1.85.** Steps of the CS side kicked the CD gate through its Cgs and the 540 kohm CD divider took about 200 ns to recover. Fix: an 18k over 5.7k CD divider with a 130 um lift pfet (about 80 uA) and a follower of its own on tap_cd; D(0) is now -1 mV and the ratio 1.97 at tt.
 
+**DC test compressed on both sides at ss_hot.** With the halved quad, ab_dc_error was 0.083 at ss_hot, at code 0, which the search picks because A/B_dc never reaches 1; code 8 read 0.053. A static scratch deck of the quad, trim_bias, D2S, test_tap and driver at ss_hot (A/B_dc 0.920 against abtrim's 0.917 to 0.929) split D = V(q0) - V(q2) in two. The CD side's steps fell to 0.905 of linear, because the lift pfet (Vdsat 0.21 V at ss_hot) came within 0.23 V of its source as gate_cd climbed e/3. The CS side fell to 0.934, because its drain dropped to 0.33 V as the stack went from 4 to 16 mA. In RF mode the lift sits behind the divider's capacitors and the output swings about 0.65 of the static value, so RF A/B expands with the common-mode current instead, most at low codes. Third attempt, not kept: the lift current made a Vgs/R share like the replica's (143 to 158 uA at every corner, against 118 uA at ss_cold and 175 at ss_hot from the constant-gm core) with the lift pfet at 250 um. ab_dc_error fell to 0.071 at ss_hot, but rose to 0.039 at tt and ss_cold and to 0.013 at ff_cold. test_bias_shift rose to 5.0 mV at tt and 4.2 at ff_cold (abtrim, four corners). A 220 um lift pfet gave 0.074 at ss_hot but dc_step_ratio 1.857 at ss_cold. The CS device at 700 um raised A/B_dc to 0.960 and RF A/B to 1.040 with it. Both devices at 700 um, the CD device at 600 or 700 um, or its body tied to its source each left the D2S-output gap at 0.066 to 0.090 (scratch, ss_hot). The row dc_test_agreement stands in the pending list after three attempts: the lift pfet at l=2, the halved quad and this lift share.
+
 ## trim_bias
 
 **Tap collapsed to 0.73 V at ss_cold.** The taps sit near 1.1 to 1.3 V, where the transmission gates' nfets are off at 1.62 V and small pfets were in weak inversion while carrying 6 uA of divider current. Fix: divider resistors tripled (2 uA) and tree pfets widened to 20 um; the tap stays within 10 mV of its code.
@@ -140,7 +142,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Cascode gate below vdda made compression worse.** A divider putting the cascode gate at 0.78 or 0.83 of vdda gave -1.7 dBm at ss_hot against +3.0 with it at vdda. Cause: at the current peak the main device's drain, the cascode's source, fell under its own overdrive, so the main device, not the cascode, went into triode. Fix: the cascode gate stays at vdda and the cascode is widened from 224 to 336 um, so its Vgs at the current peak leaves the main device more room: +3.65 dBm at ss_hot on the compression scratch deck, and 4.75 dBm in the whole run with the 5.3 nH gate coil. The largest |Vds| or |Vgd| of either device over the chain's stream is 1.47 V at ff_cold (row driver_device_voltage).
 
-**Envelope steps overshoot 13%.** The gate tank resonates near 2.1 GHz with Cgs and the input capacitor, so the carrier sits on its slope and the envelope sees a complex pole. Three attempts, none kept: the tank centred at 2.6 GHz (3.9 nH) with 130 to 200 ohm across it settled in 1.32 to 1.45 ns at ss_cold with the quad driven from 10 ohm, but the D2S then saw 74 ohm instead of 470; 300 ohm across the original tank settled in 1.13 ns on that deck and 1.37 ns in the whole chain at ss_cold, but cost 1 dB of gain and left compression at +3.15 dBm at ss_hot; 400 and 500 ohm settled in 1.17 and 1.19 ns on that deck for +3.26 and +3.33 dBm. The row settling stays pending.
+**Envelope steps overshoot 13%.** The gate tank resonates near 2.1 GHz with Cgs and the input capacitor, so the carrier sits on its slope and the envelope sees a complex pole. Three attempts, none kept: the tank centred at 2.6 GHz (3.9 nH) with 130 to 200 ohm across it settled in 1.32 to 1.45 ns at ss_cold with the quad driven from 10 ohm, but the D2S then saw 74 ohm instead of 470; 300 ohm across the original tank settled in 1.13 ns on that deck and 1.37 ns in the whole chain at ss_cold, but cost 1 dB of gain and left compression at +3.15 dBm at ss_hot; 400 and 500 ohm settled in 1.17 and 1.19 ns on that deck for +3.26 and +3.33 dBm. The row settling stays pending; with the halved quad and the 450 um driver it reads 1.70 ns at ss_cold (whole run of 722b92a).
 
 **Constant-gm rescale for less current.** A main device of 375 um against 64 reference units with 25% more degeneration, which keeps gm in square law, lowered the stage current by only 4% (14.7 to 14.1 mA at tt), since the devices are short-channel. Not kept.
 
