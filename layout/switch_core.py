@@ -277,6 +277,7 @@ def upmixer(fingers=28):
     bottom = -8.0
     for k in range(4):
         top = resistor(cell, x0 + 4.0 + k * 7.2, bottom, 5.73, 2.24)
+    # reach the last resistor's head, which lies past the right spines of a narrow array
     rect(cell, METAL[1], x0 + 1.0, top - 0.3, max(right_spines["dummy"], x0 + 28.5), top + 0.3)
     stack(cell, right_spines["dummy"], top, 1, 3)
     spine_tracks["dummy"].append(top)
