@@ -24,7 +24,8 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 Figures from the clean-clone `.ci/run` of commit 722b92a on 2026-12-21 (HOME empty, 36.8 minutes on 8 cores, two
 of them busy with other simulations for its first 12 minutes, exit 0, SIGNOFF OPEN for trilevel_tx and the upmixer,
-SIGNOFF PASS for the phase_modulator). Rows marked "extracted core" ran with the drawn phase_modulator and upmixer
+SIGNOFF PASS for the phase_modulator; the run of c65ccc5 gave the same figures in 37.8 minutes on an idle
+machine). Rows marked "extracted core" ran with the drawn phase_modulator and upmixer
 from their Magic extraction (fingers merged) and every other block as its schematic; rows marked "schematic" ran on
 benches without the core; "model" rows are figures of the chain model from block runs on the extracted core; "RTL"
 and "sky130hd flow" rows are the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that

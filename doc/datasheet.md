@@ -319,5 +319,6 @@ The sideband bench's twenty runs take about three fifths: each is the 120 ns cha
 run of the phase transfer at the same corner and sample. Every carrier run caps its step at 8 ps; the whole took 307
 minutes of one core in the run of c750aa8. The whole `.ci/run`, with the set-up, the unit tests, the two drawn
 cells' configurations and the planted faults (318 s), took 36.8 minutes on 8 cores, two of which ran other
-simulations for its first 12 minutes. That is over the 30 minutes aimed at (listed as ci_time; the attempts are in
+simulations for its first 12 minutes; the run of c65ccc5, with identical figures, took 37.8 minutes on an idle
+machine, its faults 444 s. Both are over the 30 minutes aimed at (listed as ci_time; the attempts are in
 the design notes). A machine with 2 cores was not tried.

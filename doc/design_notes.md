@@ -62,7 +62,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Env-side switch at 12.4 ohm at ss_hot.** At 200 um the switch passing 0.5 V with its gate at 1.62 V and 125 C missed the 10 ohm rule of the plan. Fix: 260 um, 9.6 ohm at ss_hot (pm_switch bench).
 
-**Quad halved for power.** At 260 um the quad's gates and wiring took about 5.4 mA of the taper's 10.3 mA at tt, and the chain drew 78.0 mW. The design review found that 65 mW needs the quad halved on both sides, at the cost of the 10 ohm rule. Fix: 140 um a switch (28 fingers, seven in each of the four rows). The env-side switch reads 17.6 ohm at ss_hot (pm_switch, env_switch), so the row env_switch_resistance stands unmet in the pending list. Its measured cost, with the quad alone changed (abtrim at tt and ss_hot): RF A/B at code 8 fell from 1.014 to 0.988 at tt and from 1.003 to 0.980 at ss_hot (0.015 and 0.013 at the D2S output), three to five times the review's 0.005, while the DC test's A/B stayed within 0.0005. So RF A/B moved towards the DC test's, and ab_dc_error at ss_hot fell from 0.117 to 0.092. The halved quad also loads up_p and up_n less: full level rose 1.4 dB at every corner (chain: -0.25 dBm at ss_hot, 3.18 at tt) before the driver was cut.
+**Quad halved for power.** At 260 um the quad's gates and wiring took about 5.4 mA of the taper's 10.3 mA at tt, and the chain drew 78.0 mW. The design review found that 65 mW needs the quad halved on both sides, at the cost of the 10 ohm rule. Fix: 140 um a switch (28 fingers, seven in each of the four rows). The env-side switch reads 17.6 ohm at ss_hot (pm_switch, env_switch), so the row env_switch_resistance stands unmet in the pending list. Its measured cost, with the quad alone changed (abtrim at tt and ss_hot): RF A/B at code 8 fell from 1.014 to 0.988 at tt and from 1.003 to 0.980 at ss_hot (0.015 and 0.013 at the D2S output), three to five times the review's 0.005, while the DC test's A/B stayed within 0.0005. So RF A/B moved towards the DC test's, and ab_dc_error at ss_hot fell from 0.117 to 0.092. The halved quad also loads up_p and up_n less: full level rose 1.4 dB at every corner (chain, scratch run: -0.25 dBm at ss_hot, 3.18 at tt) before the driver was cut.
 
 **Extracted wiring on lo_p, lo_n, up_p and up_n.** The drawn upmixer adds 72 fF on each of lo_p and lo_n and 126 to 133 fF on each of up_p and up_n, against 30 and 20 fF estimated, and the whole chain's full level fell about 1 dB at every corner, to -2.65 dBm at ss_hot. Fix: the driver's gate coil from 5.8 to 5.3 nH, about 1.2 dB more gain at 2.6 GHz.
 
@@ -150,7 +150,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Wider short device at 7 to 10 mA.** At 450 um and l=0.15 the gain change fell to 0.04 to 0.10 dB at tt and ss_hot, but ff_cold compressed by 0.33 to 0.36 dB at 3.8 to 4.1 dBm whatever the current (15.6 mA gave 0.35 dB), and ss_cold, where the constant-gm reference gives half of tt's current, expanded by 0.21 to 0.40 dB. At l=0.3 and 450 to 600 um the stage stayed linear (0.02 to 0.07 dB) but full level at ss_hot fell to -2.8 and -4.3 dBm on driver_tb; a 1 pF input capacitor gave the gain back and the compression with it (0.15 to 0.33 dB). Not kept. Cause, for the power row: the stage's linearity is set at the corner with the highest output, ff_cold, where full level sits about 6 dB above ss_hot's; the first cut's 15 mA there keeps 0.11 dB. A driver of 8 to 9 mA, which 65 mW needs, would need that spread cut to about 3 dB. The row power stays pending at 78.0 mW.
 
-**Wide main device at 10.4 mA, with the halved quad.** The attempt at l=0.3 and 450 um (output leg 10 um, 4.6 nH gate coil) had stayed linear but left full level at ss_hot at -2.8 dBm on driver_tb. With the quad halved, the chain gives 1.4 dB more at every corner, and the same driver reads -1.50 dBm at ss_hot and 1.15 at tt in the chain, a gain change of at most 0.085 dB (abtrim), compression at +3.81 dBm at ss_hot and 10.4 mA at tt against 14.6. Kept. The old driver with the halved quad would have seen 0.18 to 0.20 dB of gain change at ss_cold and ff_cold on driver_tb, where the full level had risen.
+**Wide main device at 10.4 mA, with the halved quad.** The attempt at l=0.3 and 450 um (output leg 10 um, 4.6 nH gate coil) had stayed linear but left full level at ss_hot at -2.8 dBm on driver_tb. With the quad halved, the chain gives 1.4 dB more at every corner, and the same driver reads -1.50 dBm at ss_hot and 1.15 at tt in the chain (scratch run at the 4 ps step; -1.52 and 1.14 in the whole run of 722b92a at 8 ps), a gain change of at most 0.085 dB (abtrim), compression at +3.81 dBm at ss_hot and 10.4 mA at tt against 14.6. Kept. The old driver with the halved quad would have seen 0.18 to 0.20 dB of gain change at ss_cold and ff_cold on driver_tb, where the full level had risen.
 
 ## sequencer
 
