@@ -2,7 +2,8 @@ trilevel_tx leakage: carrier at zero envelope against full level, static phase
 
 * cells
 .include ../cells/trilevel_tx.spice
-.include ../cells/sequencer_cosim.spice
+.include ../cells/sequencer_pins.spice
+.include ../cells/sequencer_held.spice
 
 * sources
 .param rate = 0 phase = 0.3
@@ -21,7 +22,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out)
-tran 2p 14n 0 8p
+tran 2p 14.004n 0 8p
 set wr_singlescale
 set wr_vecnames
 wrdata leakage.txt v(rf_out)

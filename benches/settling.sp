@@ -2,7 +2,8 @@ trilevel_tx settling: all six envelope steps at 522.24 MHz, static phase
 
 * cells
 .include ../cells/trilevel_tx.spice
-.include ../cells/sequencer_cosim.spice
+.include ../cells/sequencer_pins.spice
+.include ../cells/sequencer_held.spice
 
 * sources
 .param rate = 0 phase = 0.3
@@ -29,7 +30,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out)
-tran 2p 27n 0 4p
+tran 2p 27.002n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(rf_out)

@@ -2,7 +2,8 @@ trilevel_tx startup: both supplies ramped from zero with no operating point, inp
 
 * cells
 .include ../cells/trilevel_tx.spice
-.include ../cells/sequencer_cosim.spice
+.include ../cells/sequencer_pins.spice
+.include ../cells/sequencer_held.spice
 
 * supplies ramped in 2 ns through the package
 vsupply supply 0 pwl(0 0 2n {vdd})
@@ -28,7 +29,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out) v(xdut.lo_p) v(xdut.lo_n)
-tran 4p 50n 0 8p uic
+tran 4p 50.004n 0 8p uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(rf_out) v(xdut.lo_p) v(xdut.lo_n)

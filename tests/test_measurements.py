@@ -275,6 +275,40 @@ def test_phase_duty_needs_a_whole_pulse():
         post.phase_duty(time, numpy.ones(10), 0.1e-9)
 
 
+# sequencer outputs
+
+def test_outputs_at_reset_count_nothing_and_each_leaving_output_counts_once():
+    time = numpy.arange(0, 4e-9, 1e-12)
+    supply = numpy.full_like(time, 1.8)
+    levels = {"run": 1, "sel": 0}
+    held = {"time": time, "run": supply * 0.98, "sel": 0.02 + 0 * time}
+    assert post.outputs_off_reset(held, supply, levels, 1e-9) == 0
+    glitch = dict(held, sel=numpy.where((time > 2e-9) & (time < 2.05e-9), 1.2, 0.02))
+    assert post.outputs_off_reset(glitch, supply, levels, 1e-9) == 1
+    swapped = dict(held, run=held["sel"], sel=held["run"])
+    assert post.outputs_off_reset(swapped, supply, levels, 1e-9) == 2
+    # judged against the local supply, which sags at ss
+    sagging = dict(held, run=numpy.full_like(time, 0.85))
+    assert post.outputs_off_reset(sagging, numpy.full_like(time, 1.62), levels, 1e-9) == 0
+    assert post.outputs_off_reset(sagging, supply, levels, 1e-9) == 1
+
+
+def test_outputs_before_the_start_are_not_judged():
+    time = numpy.arange(0, 4e-9, 1e-12)
+    supply = numpy.full_like(time, 1.8)
+    rising = {"time": time, "run": numpy.where(time < 0.4e-9, 0.0, 1.8)}
+    assert post.outputs_off_reset(rising, supply, {"run": 1}, 1e-9) == 0
+    assert post.outputs_off_reset(rising, supply, {"run": 1}, 0.0) == 1
+
+
+def test_outputs_off_reset_needs_every_output_and_a_sample_after_the_start():
+    time = numpy.arange(0, 1e-9, 1e-12)
+    with pytest.raises(KeyError):
+        post.outputs_off_reset({"time": time, "run": time}, numpy.ones_like(time), {"run": 1, "sel": 0}, 0.0)
+    with pytest.raises(ValueError):
+        post.outputs_off_reset({"time": time, "run": time}, numpy.ones_like(time), {"run": 1}, 2e-9)
+
+
 # device voltage
 
 def test_device_voltage_takes_the_larger_of_vds_and_vgd():

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 
 from . import dctest, phasor, timing, waveform
-from .deck import RF_STEP, simulate
+from .deck import carrier_run, simulate
 from .deck import preamble as shared_preamble
 from .post import CARRIER, PHASES, SWITCH_ON, say
 
@@ -71,8 +71,8 @@ def code_bits(code):
     return {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
-def preamble(title):
-    return shared_preamble(title) + [f".param rate = 0 phase = {PHASE}", f'.include "{Path.cwd()}/benches/baseband.spice"']
+def preamble(title, sequencer):
+    return shared_preamble(title, sequencer) + [f".param rate = 0 phase = {PHASE}", f'.include "{Path.cwd()}/benches/baseband.spice"']
 
 
 def trim_sources(levels):
@@ -123,7 +123,7 @@ def dc_test():
     line.run_lo(3e-9)
     line.wait(1e-9)
     stop = line.now
-    lines = preamble("abtrim: DC test mode with the sequencer")
+    lines = preamble("abtrim: DC test mode with the sequencer", "cosim")
     lines += ["* tester: the LO stopped with lo_i_p high, then lo_i_p's steps, then the LO again",
               *[f"vlo{index} {pin}_source 0 {scaled(line.pwl(name), '{vdd}')}\nrlo{index} {pin}_source {pin} 50"
                 for index, (name, pin) in enumerate((("lo", "lo_i_p"), ("lo_i_n", "lo_i_n"), ("lo_q_p", "lo_q_p"), ("lo_q_n", "lo_q_n")))],
@@ -166,11 +166,11 @@ def rf_test(code):
         line.wait(RF_HOLD)
     stop = line.now
     bits = code_bits(code)
-    lines = preamble(f"abtrim: RF levels at code {code}")
+    lines = preamble(f"abtrim: RF levels at code {code}", "held")
     lines += [f'.include "{Path.cwd()}/benches/lo.spice"', f"venv env_source 0 {line.pwl('env')}", "vtest test_en 0 0",
               *[f"vtrim{bit} trim{bit} 0 {'{vdda}' if bits[f'trim{bit}'] else 0}" for bit in range(4)],
               ".control", "set num_threads=1", f"save v(rf_out) v(xdut.d2s_out) {' '.join(BIASES)}",
-              f"tran 2p {stop:.6g} 0 {RF_STEP}", "set wr_singlescale", "set wr_vecnames",
+              carrier_run(stop), "set wr_singlescale", "set wr_vecnames",
               f"wrdata rf{code}.txt v(rf_out) v(xdut.d2s_out) {' '.join(BIASES)}", ".endc"]
     data = waveform.read(simulate(f"rf{code}", lines), ["time", "v(rf_out)", "v(xdut.d2s_out)", *BIASES])
     ends = [RF_START + index * RF_HOLD for index in range(len(LEVELS))]

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 
 from . import phasor, waveform
-from .deck import RF_STEP, preamble, simulate
+from .deck import carrier_run, preamble, simulate
 from .post import CARRIER
 
 # phase steps
@@ -61,11 +61,11 @@ def phase_transfer(name="phase"):
     while rf_out rings with the driver's gate tank for about 3 ns, so psi is taken where it is settled."""
     phases, ends = phase_edges()
     stop = ends[-1]
-    lines = preamble("trilevel_tx block run: carrier phase transfer, baseband phase stepped at full envelope")
+    lines = preamble("trilevel_tx block run: carrier phase transfer, baseband phase stepped at full envelope", "held")
     lines += [f'.include "{Path.cwd()}/benches/lo.spice"', *stepped_baseband(phases, PHASE_START, PHASE_HOLD),
               "venv env_source 0 0.5", *code_8(),
               ".control", "set num_threads=1", "save v(rf_out) v(xdut.lo_p) v(xdut.lo_n)",
-              f"tran 2p {stop:.6g} 0 {RF_STEP}", "set wr_singlescale", "set wr_vecnames",
+              carrier_run(stop), "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt v(rf_out) v(xdut.lo_p) v(xdut.lo_n)", ".endc"]
     data = waveform.read(simulate(name, lines), ["time", "v(rf_out)", "v(xdut.lo_p)", "v(xdut.lo_n)"])
     time, drive, output = data["time"], data["v(xdut.lo_p)"] - data["v(xdut.lo_n)"], data["v(rf_out)"]
@@ -99,11 +99,11 @@ def envelope_steps(name="levels"):
     for edge, (before, after) in zip(edges, zip(LEVEL_SEQUENCE, LEVEL_SEQUENCE[1:])):
         points += [(edge - ENVELOPE_EDGE / 2, before), (edge + ENVELOPE_EDGE / 2, after)]
     stop = edges[-1] + LEVEL_HOLD
-    lines = preamble("trilevel_tx block run: envelope levels and steps at a fixed phase")
+    lines = preamble("trilevel_tx block run: envelope levels and steps at a fixed phase", "held")
     lines += [f".param rate = 0 phase = {LEVEL_PHASE}", f'.include "{Path.cwd()}/benches/baseband.spice"',
               f'.include "{Path.cwd()}/benches/lo.spice"',
               "venv env_source 0 pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")", *code_8(),
-              ".control", "set num_threads=1", "save v(rf_out)", f"tran 2p {stop + 0.2e-9:.6g} 0 {RF_STEP}",
+              ".control", "set num_threads=1", "save v(rf_out)", carrier_run(stop + 0.2e-9),
               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(rf_out)", ".endc"]
     data = waveform.read(simulate(name, lines), ["time", "v(rf_out)"])
     time, value = data["time"], data["v(rf_out)"]
@@ -129,7 +129,7 @@ def output_noise(name="noise"):
     the figure is an estimate."""
     lines = ["trilevel_tx block run: d2s and driver output noise at the carrier",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             f'.include "{Path.cwd()}/benches/supplies.spice"', "vground vssa 0 0",
+             f'.include "{Path.cwd()}/benches/supplies.spice"', ".option sparse", "vground vssa 0 0",
              "xdecouple vdda vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20",
              "* the quad's outputs at the full-level common mode, from its 60 ohm a side",
              "vquad_p quad_p 0 dc 0.25 ac 1", "vquad_n quad_n 0 dc 0.25", "rquad_p quad_p up_p 60", "rquad_n quad_n up_n 60",

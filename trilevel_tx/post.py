@@ -11,6 +11,12 @@ CARRIER = 2.6e9
 RATE = 10e6
 PHASES = ["v(xdut.ph_ip)", "v(xdut.ph_in)", "v(xdut.ph_qp)", "v(xdut.ph_qn)"]
 DRIVER = ["v(vdda)", "v(xdut.xdriver.drain)", "v(xdut.xdriver.cascode)", "v(xdut.xdriver.gate)"]
+# the sequencer's outputs while a low test_en resets it, which benches without the logic hold them at
+SEQUENCER_RESET = {"v(xdut.run)": 1, "v(xdut.force_n)": 1, "v(xdut.sel_ip)": 0, "v(xdut.sel_in)": 0, "v(xdut.sel_qp)": 0,
+                   "v(xdut.sel_qn)": 0}
+# Read the outputs from 1 ns: in co-simulation they start low at the operating point and reach their reset levels
+# after the logic's 300 ps delay, the bridges and the buffers (0.39 ns at tt).
+SEQUENCER_SETTLED = 1e-9
 # a modulator switch with its source at the bottom of the swing (0.05 V) turns on here at ss_hot, the lowest of the corners
 SWITCH_ON = 0.72
 
@@ -39,6 +45,16 @@ def stream_symbols(path=Path("benches/env_stream.spice")):
 def iq_gap_ps(data, start, phases=PHASES):
     pairs = ((phases[0], phases[1]), (phases[2], phases[3]))
     return 1e12 * min(timing.gaps(data["time"], data[one], data[other], SWITCH_ON, start).min() for one, other in pairs)
+
+
+def outputs_off_reset(data, supply, levels, start):
+    """How many outputs leave their reset level (1 high, 0 low) at any sample from start, judged at half the local
+    supply."""
+    late = numpy.asarray(data["time"], float) >= start
+    if not late.any():
+        raise ValueError(f"no sample after {start} s")
+    half = numpy.asarray(supply, float)[late] / 2
+    return sum(bool(numpy.any((numpy.asarray(data[name], float)[late] >= half) != bool(level))) for name, level in levels.items())
 
 
 def pulses(time, value, level, start):
@@ -93,7 +109,7 @@ def limiter_tb(start=6e-9):
 
 
 def chain():
-    names = ["v(rf_out)", "i(vsupply)", "i(vsupplya)", "v(supply)", "v(supplya)", *PHASES, *DRIVER]
+    names = ["v(rf_out)", "i(vsupply)", "i(vsupplya)", "v(supply)", "v(supplya)", *PHASES, *DRIVER, "v(vdd)", *SEQUENCER_RESET]
     data = waveform.read(folder() / "chain.txt", ["time", *names])
     codes, start = stream_symbols()
     symbol = 1 / stream.SYMBOL_RATE
@@ -110,6 +126,7 @@ def chain():
     say("iq_gap_ps", iq_gap_ps(data, start))
     vdda, drain, cascode, gate = (data[name][window] for name in DRIVER)
     say("driver_device_v", stress.largest_device_voltage([(cascode, gate, 0 * gate), (drain, vdda, cascode)]))
+    say("sequencer_moved_outputs", outputs_off_reset(data, data["v(vdd)"], SEQUENCER_RESET, SEQUENCER_SETTLED))
 
 
 def leakage():

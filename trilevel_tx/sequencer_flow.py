@@ -113,7 +113,7 @@ def main():
     try:
         flow_home = environment("FLOW_HOME")
         libraries = Path(environment("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-        cores = os.environ.get("NUM_CORES") or str(os.cpu_count())
+        cores = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))
         run_flow(flow_home, cores)
 
         slack = {}

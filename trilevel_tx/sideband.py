@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 
 from . import blocks, model, phasor, spectrum, waveform
-from .deck import RF_STEP, preamble, simulate
+from .deck import carrier_run, preamble, simulate
 from .post import CARRIER, RATE, say
 
 # the chain settles for 20 ns, then one period of the 10 MHz rotation
@@ -13,10 +13,10 @@ ORDERS = range(-7, 9)
 
 
 def chain():
-    lines = preamble("trilevel_tx sideband: full envelope, phase rotating at 10 MHz, 20 ns then a 100 ns window")
+    lines = preamble("trilevel_tx sideband: full envelope, phase rotating at 10 MHz, 20 ns then a 100 ns window", "held")
     lines += [f".param rate = {RATE:g} phase = 0", f'.include "{Path.cwd()}/benches/baseband.spice"',
               f'.include "{Path.cwd()}/benches/lo.spice"', "venv env_source 0 0.5", *blocks.code_8(),
-              ".control", "set num_threads=1", "save v(rf_out)", f"tran 2p {STOP + 0.2e-9:.6g} 0 {RF_STEP}",
+              ".control", "set num_threads=1", "save v(rf_out)", carrier_run(STOP + 0.2e-9),
               "set wr_singlescale", "set wr_vecnames", "wrdata sideband.txt v(rf_out)", ".endc"]
     data = waveform.read(simulate("sideband", lines), ["time", "v(rf_out)"])
     return spectrum.tones(data["time"], data["v(rf_out)"], CARRIER, RATE, START, STOP, ORDERS)

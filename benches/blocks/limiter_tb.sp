@@ -1,6 +1,7 @@
 limiter fed by the lo buffer and modulator on the package feed, into the upmixer
 .include ../../cells/lo_buffer.spice
-.include ../../cells/sequencer_cosim.spice
+.include ../../cells/sequencer_pins.spice
+.include ../../cells/sequencer_held.spice
 .include ../../cells/phase_modulator.spice
 .include ../../cells/limiter.spice
 .include ../../cells/upmixer.spice
@@ -22,7 +23,7 @@ vtest test_en 0 0
 venv env_source 0 0.5
 
 * sequencer held in reset, buffer and modulator
-xsequencer test_en lo_i_p run force_n sel_ip sel_in sel_qp sel_qn vdd vss sequencer_cosim
+xsequencer test_en lo_i_p run force_n sel_ip sel_in sel_qp sel_qn vdd vss sequencer
 xbuffer lo_i_p lo_i_n lo_q_p lo_q_n run force_n sel_ip sel_in sel_qp sel_qn ph_ip ph_in ph_qp ph_qn vdd vss lo_buffer
 cwire_ph_ip ph_ip vss 8f
 cwire_ph_in ph_in vss 8f
@@ -47,7 +48,7 @@ xdivider_n up_n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .control
 set num_threads=1
 save v(vdd) v(xdut.cmos_p) v(xdut.cmos_n) v(lo_p) v(lo_n) vmeter#branch
-tran 2p 12n 0 4p
+tran 2p 12.002n 0 4p
 meas tran limiter_current avg vmeter#branch from=6n to=12n
 let limiter_current_ma = 1000 * limiter_current
 print limiter_current_ma

@@ -1,7 +1,8 @@
 lo buffer in rf mode into the phase modulator
 .include ../../cells/phase_modulator.spice
 .include ../../cells/lo_buffer.spice
-.include ../../cells/sequencer_cosim.spice
+.include ../../cells/sequencer_pins.spice
+.include ../../cells/sequencer_held.spice
 
 .param period=384.6p
 .param width={0.51*period-40p}
@@ -28,7 +29,7 @@ rqn lo_qn lo_q_n 50
 * sequencer held in reset
 vtest test 0 0
 rtest test test_en 50
-xsequencer test_en lo_i_p run force_n sel_ip sel_in sel_qp sel_qn vdd vss sequencer_cosim
+xsequencer test_en lo_i_p run force_n sel_ip sel_in sel_qp sel_qn vdd vss sequencer
 
 * dut
 xdut lo_i_p lo_i_n lo_q_p lo_q_n run force_n sel_ip sel_in sel_qp sel_qn ph_ip ph_in ph_qp ph_qn vdd vss lo_buffer

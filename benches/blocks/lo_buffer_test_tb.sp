@@ -1,6 +1,7 @@
 lo buffer in test mode under the sequencer
 .include ../../cells/phase_modulator.spice
 .include ../../cells/lo_buffer.spice
+.include ../../cells/sequencer_pins.spice
 .include ../../cells/sequencer_cosim.spice
 
 * supply and decoupling
@@ -63,7 +64,7 @@ vtest test 0 pwl(0 0 2.25n 0 2.35n {vdd} 30.95n {vdd} 31.05n 0 34.45n 0 34.55n {
 rtest test test_en 50
 
 * dut
-xsequencer test_en lo_i_p run force_n sel_ip sel_in sel_qp sel_qn vdd vss sequencer_cosim
+xsequencer test_en lo_i_p run force_n sel_ip sel_in sel_qp sel_qn vdd vss sequencer
 xdut lo_i_p lo_i_n lo_q_p lo_q_n run force_n sel_ip sel_in sel_qp sel_qn ph_ip ph_in ph_qp ph_qn vdd vss lo_buffer
 
 * phase wires

@@ -119,7 +119,7 @@ crossings of the specification's ranges that the locked corners leave out run ou
 
 | Folder | Content |
 |---|---|
-| cells | one hand-written subcircuit a block, and the top cell trilevel_tx |
+| cells | one hand-written subcircuit a block, the top cell trilevel_tx, and the sequencer's pins with its two views for simulation: the logic in co-simulation, and held at its reset levels for benches that never raise test_en |
 | rtl | the test sequencer in SystemVerilog |
 | flow | the sequencer's configuration and constraints for the stock OpenROAD flow on sky130hd |
 | layout | the gdstk script that draws the switch core, its picture, and the finger merge of its extraction |
