@@ -166,7 +166,7 @@ covers it:
      - Met. The fixes of F1 and F4 had raised power to 78.0 mW (LO buffer 6.4 mA, limiter 14.4 mA, D2S
        centred at 4.0 mA, whose stack current rises to 11.4 mA at full envelope). The quad is halved to 140 um,
        as the review of the fixes found 65 mW needs, the limiter's taper narrowed to it, and the driver runs at
-       10.4 mA from a 450 um device on the 1.4 dB of gain that the lighter quad gives: 64.6 mW at tt. The
+       10.4 mA from a 450 um device on the 1.4 dB of gain that the lighter quad gives: 64.9 mW at tt. The
        env-side switch reads 17.6 ohm at ss_hot against the 10 ohm rule, which stands unmet; the quad alone
        moved RF A/B by 0.023 to 0.026 at tt and ss_hot, not the 0.005 estimated, and the DC test's A/B by
        under 0.001.
@@ -176,7 +176,10 @@ covers it:
      - high
      - Not fixed. At block level, with the quad's gates at 2.6 GHz against static, the taps move under 0.01 mV, so
        the followers are not the cause. With the rebuilt trim_bias and the driver's faster gate feed the whole
-       chain's shift fell to 7.5 mV at ss_hot and 4.0 mV at tt; its cause is not found.
+       chain's shift fell to 7.5 mV at ss_hot and 4.0 mV at tt. Most of it at tt was the co-simulated sequencer's
+       outputs, low at the operating point, which started each RF run with the LO path forced; with the sequencer
+       held at its reset levels in RF-mode benches it reads 0.06 mV at tt, 0.64 at ss_cold, 6.7 at ss_hot and 3.0
+       at ff_cold (clean-clone CI of 2fcaf07); the cause at ss_hot and ff_cold is not found.
      - Row test_bias_shift (``abtrim``, four corners).
    * - F4
      - tt picks trim code 1 and ff_cold code 15; the D2S current spreads from 1.89 to 6.63 mA.

@@ -95,8 +95,10 @@ closed at (Sequencer logic, below). The tester procedure is:
 
 A/B against trim code at tt, from test_out in the DC test and from rf_out in RF mode (the trim_curve bench, which
 CI does not run, on commit 2184ad9). Over the 16 codes RF A/B falls from 1.018 to 0.975, crossing 1 between codes 4
-and 5, and DC A/B from 0.981 to 0.964. DC A/B stays below 1 at every code, so the search keeps code 0, where the
-modes stand 0.036 apart (rows trim_code_inside and dc_test_agreement, both pending).
+and 5, and DC A/B from 0.981 to 0.964. DC A/B stays below 1 at every code, so the search keeps code 0 (rows
+trim_code_inside and dc_test_agreement, both pending). The curve was drawn before the RF-mode benches started with
+the sequencer at its reset levels; in the clean-clone CI of 2fcaf07 RF A/B at tt reads 1.007 at code 0 and 0.984 at
+code 8, and DC A/B 0.980 and 0.972, so the modes stand 0.027 apart at the chosen code.
 
 ## Sequencer logic
 
@@ -113,7 +115,7 @@ with the slow and fast corners and a 5% derate in the SDC. The clock is lo_i_p a
 with 4 ns high, and a combinational generated clock sits on the clock gate's output. The kit has no 125 C Liberty
 for these cells, so the slow corner is ss_100C_1v60.
 
-| Figure (clean-clone CI of 722b92a) | Value | Limit |
+| Figure (clean-clone CI of 2fcaf07) | Value | Limit |
 |---|---|---|
 | failures of sequencer_tb | 0 | 0 |
 | unknown output bits after reset | 0 | 0 |
@@ -127,30 +129,33 @@ benches still pulse lo_i_p every 2 ns, since the sequencer's model in ngspice ha
 
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 722b92a on
+Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 2fcaf07 on
 2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic
 extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks benches
 without the core; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
 "sky130hd flow" mark the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's
-five fixed-seed mismatch samples where the row has them.
+five fixed-seed mismatch samples where the row has them. The benches drive each LO pin from 50 ohm with edges of
+32 ps from 10% to 90%. Benches that never raise test_en hold the sequencer's pins at its reset levels; the chain
+bench and the DC test run its logic in co-simulation, and the chain shows its outputs at those levels from 1 ns on
+(sequencer_static).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.136 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.136 | -1.329 | -1.515 | 2.889 | extracted core | met |
-| power | ≤ 70 | mW | 64.58 |  |  |  | extracted core | met |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.018 | 0.9652 | 1.014 | 0.946 | extracted core | met |
-| ab_untrimmed | reported |  | 0.9904 | 0.9423 | 0.9695 | 0.9485 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.03607 | 0.02962 | 0.08375 | 0.0081 | extracted core | pending |
-| sideband | ≤ -28 | dBc | -38.96 | -29.02 | -32.53 | -32.99 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -45.01 | -42.12 | -45.51 | -39.4 | extracted core | met |
-| settling | ≤ 1.2 | ns |  | 1.698 |  |  | extracted core | pending |
+| full_level_typical | ≥ -3 | dBm | 1.189 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.189 | -1.337 | -1.521 | 2.889 | extracted core | met |
+| power | ≤ 70 | mW | 64.86 |  |  |  | extracted core | met |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.007 | 0.9641 | 1.006 | 0.9459 | extracted core | met |
+| ab_untrimmed | reported |  | 0.9838 | 0.9416 | 0.9635 | 0.9478 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.02722 | 0.02845 | 0.07658 | 0.008292 | extracted core | pending |
+| sideband | ≤ -28 | dBc | -39.2 | -29.05 | -32.44 | -33.22 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -45.13 | -40.92 | -43.09 | -39.44 | extracted core | met |
+| settling | ≤ 1.2 | ns |  | 1.7 |  |  | extracted core | pending |
 | compression | ≥ 3 | dBm |  |  | 3.812 |  | extracted core | met |
 | compression_stretch | ≥ 6 | dBm |  |  | 3.812 |  | extracted core | stretch |
 | limiter_stability | ≥ 45 | deg | 83.73 | 111.5 | 82.84 | 91.8 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| model_agreement | ≤ 2 | dB | 0.5709 | 0.6624 | 1.219 | 0.9356 | extracted core | met |
-| evm | ≤ 4 | % | 2.107 | 2.749 | 2.055 | 2.935 | model | stretch |
+| model_agreement | ≤ 2 | dB | 0.4692 | 0.9315 | 0.9834 | 1.412 | extracted core | met |
+| evm | ≤ 4 | % | 2.078 | 2.731 | 2.163 | 2.907 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
@@ -158,36 +163,39 @@ five fixed-seed mismatch samples where the row has them.
 | logic_slack_fast | ≥ 0 | ns | 0.2778 |  |  |  | sky130hd flow | met |
 | pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
 | env_switch_resistance | ≤ 10 | ohm | 9.021 | 13.82 | 17.59 | 5.064 | extracted core | pending |
-| lo_gap | ≥ 0 | ps | 5.224 | 19.76 | 13.53 | 1.88 | schematic | met |
+| lo_gap | ≥ 0 | ps | 5.258 | 19.76 | 13.54 | 1.879 | schematic | met |
 | lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
-| iq_gap_rf | ≥ 0 | ps | 9.049 | 23.98 | 19.19 | 4.184 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 9.066 | 20.52 | 16.94 | 4.121 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 3.951 | 0.7518 | 7.452 | 3.34 | extracted core | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.002855 | 0.01782 | 0.0838 | 0.06362 | extracted core | met |
+| iq_gap_rf | ≥ 0 | ps | 9.047 | 23.79 | 19.5 | 4.259 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 9.067 | 20.52 | 16.97 | 4.121 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 0.06474 | 0.6364 | 6.7 | 3.011 | extracted core | pending |
+| driver_gain_change | ≤ 0.15 | dB | 0.102 | 0.02529 | 0.09018 | 0.05946 | extracted core | met |
 | d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.047 | 3.881 | 3.828 | 4.218 | schematic | met |
 | trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
 | dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.916 | 1.92 | 1.948 | extracted core | met |
 | d2s_lift_headroom | ≥ 0.2 | V | 0.6004 | 0.4881 | 0.3821 | 0.8228 | schematic | met |
 | test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
-| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9962 | 0.9673 | 1.021 | extracted core | met |
-| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9371 | 0.9658 | 1.023 | extracted core | met |
+| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9972 | 0.9667 | 1.021 | extracted core | met |
+| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9276 | 0.9635 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
 | bias_startup | ≤ 30 | ns | 24.05 | 47.91 | 28.73 | 19.51 | schematic | pending |
 | bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.35 | 78.83 | schematic | met |
 | bias_reference_loop | ≤ -3 | dB | -3.996 | -4.348 | -3.938 | -4.112 | schematic | met |
 | driver_reference_loop | ≤ -3 | dB | -3.201 | -3.662 | -3.249 | -3.249 | schematic | met |
-| driver_device_voltage | ≤ 1.98 | V | 1.287 | 1.209 | 1.193 | 1.363 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -38.82 | -39.86 | -46.42 | -34 | model | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.293 | 1.209 | 1.193 | 1.363 | extracted core | met |
+| sequencer_static | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
+| model_sideband | ≤ -28 | dBc | -39.26 | -40.08 | -47.09 | -34.3 | model | met |
 
 ![Output spectrum at tt](spectrum.png)
 
-The output's tones at tt, sample 1, with the phase rotating at +10 MHz at full envelope (sideband bench). The
+The output's tones at tt, sample 1, with the phase rotating at +10 MHz at full envelope (sideband bench, clean-clone
+run of 2fcaf07). The
 wanted tone is at LO + 10 MHz, the LO feedthrough at LO, and the sideband row judges every other tone from
 LO - 70 MHz to LO + 80 MHz.
 
 ![Compression at ss_hot](compression.png)
 
-Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench), with the 1 dB compression point.
+Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench, clean-clone run of 2fcaf07), with the
+1 dB compression point.
 
 ## Power
 
@@ -200,14 +208,14 @@ tt on commit e330634, whose cells are the same:
 | vdd, LO domain | 16.7 mA | chain |
 | lo_buffer, with the modulator's switch-gate charge | 6.4 mA | lo_buffer_tb |
 | limiter, into the upmixer's gates and wiring | 10.7 mA | limiter_tb |
-| vdda, RF domain | 19.2 mA | chain |
+| vdda, RF domain | 19.3 mA | chain |
 | driver | 10.4 mA | driver_tb |
 | d2s at zero envelope | 4.0 mA | trim_bias_tb |
 | trim_bias | 0.97 mA | trim_bias_tb |
 
 The D2S's stack current rises with the envelope's common mode, which both quad outputs carry: from 4.1 mA at zero
 to 7.0 mA at mid level and 11.4 mA at full level at tt in a scratch deck of the quad, D2S and driver (first lift
-pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 64.6 mW at tt
+pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 64.9 mW at tt
 against 70 mW.
 
 The quad's switches are 140 um, about half of what the plan's 10 ohm rule asks, because the quad's gates set most
@@ -243,24 +251,24 @@ signal transfer, half a sample of hold and d_env - d_phase, so that both paths r
 removes one complex gain and one time shift. ACLR is the worse of the 18 MHz channels at ±20 MHz against the main
 one.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
+| Figure (model bench, clean-clone CI of 2fcaf07) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model sideband (dBc) | -38.8 | -39.9 | -46.4 | -34.0 |
-| EVM, aligned (%) | 2.11 | 2.75 | 2.06 | 2.94 |
-| EVM, not aligned (%) | 3.51 | 3.91 | 3.42 | 4.11 |
-| ACLR at 20 MHz (dB) | -31.6 | -30.7 | -31.5 | -31.0 |
+| model sideband (dBc) | -39.3 | -40.1 | -47.1 | -34.3 |
+| EVM, aligned (%) | 2.08 | 2.73 | 2.16 | 2.91 |
+| EVM, not aligned (%) | 3.50 | 3.91 | 3.51 | 4.10 |
+| ACLR at 20 MHz (dB) | -31.6 | -30.7 | -31.3 | -31.0 |
 | envelope-to-output delay d_env (ns) | 0.49 | 0.48 | 0.49 | 0.46 |
-| phase-to-output delay d_phase (ns) | 0.88 | 0.92 | 0.95 | 0.76 |
+| phase-to-output delay d_phase (ns) | 0.87 | 0.91 | 0.95 | 0.74 |
 | output noise floor (dBm/Hz, estimate) | -154.8 | -158.1 | -155.0 | -154.6 |
 
 A user's digital front end aligns the two paths by delaying the phase against the stream by d_env - d_phase plus
 its own modulator's delay. The sideband bench compares the model's sideband with the transistors' at each corner
-and sample: they agree within 0.05 to 1.22 dB over the twenty runs (row model_agreement).
+and sample: they agree within 0.04 to 1.41 dB over the twenty runs (row model_agreement).
 
 ![Chain model at tt](model_output.png)
 
-The carrier's phase error against the baseband phase from the block run at tt, with the model's Fourier fit, and
-the envelope path's step response.
+The carrier's phase error against the baseband phase from the block run at tt (model bench, clean-clone run of
+2fcaf07), with the model's Fourier fit, and the envelope path's step response.
 
 ## Crossings
 
@@ -290,35 +298,34 @@ devices and high resistors and capacitors. The mismatch samples run only at the 
 
 ## Run time
 
-The whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 722b92a took 240 minutes of
-one core, counted bench by bench from its run folders by `python3 tools/bench_times.py build/signoff/trilevel_tx/spec`:
+The clean-clone `.ci/run` of commit 2fcaf07, with HOME empty, took 20.7 minutes on 8 idle cores and 56.4 minutes
+pinned to 2 cores (`taskset -c 0,1 bash .ci/run`), with identical figures. Its whole `signoff run` of the three
+configurations, faults included, cost 139.3 minutes of one core on 8 cores and 114.5 on 2, counted run by run from
+the run folders by `python3 tools/bench_times.py`, which the CI prints at its end. On 8 cores:
 
-| Bench | Runs | Minutes of one core |
-|---|---|---|
-| sideband | 20 | 141.9 |
-| abtrim | 4 | 38.1 |
-| chain | 4 | 18.4 |
-| model | 4 | 10.7 |
-| leakage | 20 | 10.7 |
-| startup | 4 | 5.7 |
-| lo_buffer_tb | 20 | 4.9 |
-| trim_bias_tb | 4 | 2.3 |
-| sequencer_flow | 1 | 2.3 |
-| lo_buffer_test_tb | 4 | 1.9 |
-| settling | 1 | 1.0 |
-| limiter_tb | 4 | 1.0 |
-| compression | 1 | 0.9 |
-| stability | 4 | 0.1 |
-| bias_stability | 4 | 0.1 |
-| driver_loop | 4 | 0.1 |
-| pm_switch | 4 | 0.0 |
-| sequencer_tb | 1 | 0.0 |
-| all | 108 | 240.1 |
+| Configuration | Part | Bench | Runs | Minutes of one core |
+|---|---|---|---|---|
+| trilevel_tx | spec | sideband | 20 | 67.8 |
+| trilevel_tx | spec | abtrim | 4 | 17.8 |
+| trilevel_tx | spec | chain | 4 | 9.3 |
+| trilevel_tx | spec | model | 4 | 6.8 |
+| trilevel_tx | spec | leakage | 20 | 6.6 |
+| trilevel_tx | spec | lo_buffer_tb | 20 | 5.6 |
+| trilevel_tx | fault heavy_phase_wire | model | 4 | 5.6 |
+| trilevel_tx | spec | startup | 4 | 4.2 |
+| trilevel_tx | spec | trim_bias_tb | 4 | 3.2 |
+| trilevel_tx | spec | sequencer_flow | 1 | 2.8 |
+| trilevel_tx | fault swapped_trim_bits | trim_bias_tb | 4 | 2.6 |
+| trilevel_tx | spec | lo_buffer_test_tb | 4 | 2.6 |
+| trilevel_tx | spec | the eight others | 23 | 3.6 |
+| trilevel_tx | fault swapped_gray_steps | sequencer_tb | 1 | 0.0 |
+| trilevel_tx | cells and faults | the core's extraction and LVS, the faults' patches | 18 | 0.0 |
+| phase_modulator and upmixer | all | DRC, LVS, extraction, one row each, one fault | 19 | 0.4 |
+| all | | | 154 | 139.3 |
 
-The sideband bench's twenty runs take about three fifths: each is the 120 ns chain run and the model's 54 ns block
-run of the phase transfer at the same corner and sample. Every carrier run caps its step at 8 ps; the whole took 307
-minutes of one core in the run of c750aa8. The whole `.ci/run`, with the set-up, the unit tests, the two drawn
-cells' configurations and the planted faults (318 s), took 36.8 minutes on 8 cores, two of which ran other
-simulations for its first 12 minutes; the run of c65ccc5, with identical figures, took 37.8 minutes on an idle
-machine, its faults 444 s. Both are over the 30 minutes aimed at (listed as ci_time; the attempts are in
-the design notes). A machine with 2 cores was not tried.
+Each run counts as one core for its wall time, with eight runs sharing the machine, so a run's minutes are longer
+than the same run alone. The sideband bench's twenty runs take about half: each is the 120 ns chain run and the
+model's 54 ns block run at the same corner and sample. The longest single run is abtrim's DC test, which runs the
+sequencer's logic in co-simulation. Before the benches that never raise test_en held the sequencer at its reset
+levels, the LO lost its breakpoints and the solver became KLU, the same whole run cost 324.5 minutes of one core for
+trilevel_tx alone (clean-clone CI of b2c98c0, design notes).

@@ -168,7 +168,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Power over 70 mW after the slow-corner fixes.** The rebuilt LO buffer draws 6.1 mA against 4.4, the limiter's fifth stage 0.6 mA more, and the D2S is now centred at 4.1 mA at code 8; the D2S stack current rises with the envelope's common mode to 7.0 mA at mid level and 11.4 mA at full level at tt (scratch deck of the quad, D2S and driver), so the chain draws 78.0 mW at tt. The upmixer gates, which most of the limiter's current charges, cannot shrink while env_switch_resistance holds them at 10 ohm. Fix, in three parts (chain at tt): the quad halved to 140 um (73.4 mW), the limiter's taper narrowed to it (about 72 mW) and the driver at 10.4 mA from a 450 um device (64.58 mW). The price is the env-side switch at 17.6 ohm at ss_hot against the 10 ohm row, which stands unmet in the pending list.
 
-**Whole run over 30 minutes on 8 cores.** The clean-clone CI took 48.4 minutes: 314 minutes of one core for trilevel_tx, of which the sideband bench's twenty runs (a 120 ns chain run and the model's 54 ns block run each) took 210. One 120 ns chain run at tt took 283 s alone on the machine (159,336 iterations). Tried: a 12 ns settle in place of 20 ns moved ss_cold sample 2 by 0.75 dB, not kept; an 8 ps step cap in place of 4 ps took 228 s with the sideband tones within 0.4 dB, kept for every carrier run; the sequencer built with Verilator for d_cosim in place of Icarus took the same 159,319 iterations and 283 s, because the cost lies in the bridges' events and the iterations they add, not in the logic simulator, not kept; Gear integration at 8 ps took 369 s against 322 s under the same load, not kept. With static sources in place of the sequencer the run took 202 s, but the chain must run the real sequencer. The row ci_time stands in the pending list.
+**Whole run over 30 minutes on 8 cores.** The clean-clone CI took 48.4 minutes: 314 minutes of one core for trilevel_tx, of which the sideband bench's twenty runs (a 120 ns chain run and the model's 54 ns block run each) took 210. One 120 ns chain run at tt took 283 s alone on the machine (159,336 iterations). Tried: a 12 ns settle in place of 20 ns moved ss_cold sample 2 by 0.75 dB, not kept; an 8 ps step cap in place of 4 ps took 228 s with the sideband tones within 0.4 dB, kept for every carrier run; the sequencer built with Verilator for d_cosim in place of Icarus took the same 159,319 iterations and 283 s, because the cost lies in the bridges' events and the iterations they add, not in the logic simulator, not kept; Gear integration at 8 ps took 369 s against 322 s under the same load, not kept. With static sources in place of the sequencer the run took 202 s, but the chain must run the real sequencer. The row ci_time stood in the pending list until the entry below.
 
 **Whole run too long for a 2-core machine.** The clean-clone CI of b2c98c0 took 324.5 minutes of one core for trilevel_tx (tools/bench_times.py), 207.6 of them in the sideband bench, and on 2 cores would have taken about three hours against CI's two. Measured on 40 ns of the sideband bench's chain deck at tt, sample 1, eight runs at once, one a core:
 
@@ -181,11 +181,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | pins at the reset levels, tanh LO, sparse | 5,010 | 0 | 20,508 | 61.7 |
 | the same with KLU (kept) | 5,010 | 0 | 20,508 | 45.7 |
 
-Causes: the bridges' events force time points at every lo_i_p crossing and back the step out about twenty times a carrier period, and any XSPICE device sets trtol to 1; the four pulse sources put sixteen breakpoints in each carrier period, after each of which ngspice cuts the step to a tenth and the integration order to one; the sparse solver is about a quarter slower than KLU on these 1,774 equations. Fix: benches that never raise test_en (sideband, leakage, settling, startup, the model's block runs, abtrim's RF runs, lo_buffer_tb and limiter_tb) take cells/sequencer_held.spice, the sequencer's own pin cells with their inputs tied to the reset levels, while the chain bench at every corner and the DC test keep the logic in co-simulation, and the chain shows its outputs at the reset levels from 1 ns on (row sequencer_static); the LO pins are tanh of a sine with the trapezoid's 32 ps from 10% to 90%, starting low as the pulses did; and the header selects KLU, which the noise deck turns back to the sparse solver. With KLU alone the model's ψ was unchanged to 0.001 dB at tt. In the sideband bench at tt one 120 ns chain run took 107 to 134 s with eight runs on the machine, against 450 to 470 s before with ten.
+Causes: the bridges' events force time points at every lo_i_p crossing and back the step out about twenty times a carrier period, and any XSPICE device sets trtol to 1; the four pulse sources put sixteen breakpoints in each carrier period, after each of which ngspice cuts the step to a tenth and the integration order to one; the sparse solver is about a quarter slower than KLU on these 1,774 equations. Fix: benches that never raise test_en (sideband, leakage, settling, startup, the model's block runs, abtrim's RF runs, lo_buffer_tb and limiter_tb) take cells/sequencer_held.spice, the sequencer's own pin cells with their inputs tied to the reset levels, while the chain bench at every corner and the DC test keep the logic in co-simulation, and the chain shows its outputs at the reset levels from 1 ns on (row sequencer_static); the LO pins are tanh of a sine with the trapezoid's 32 ps from 10% to 90%, starting low as the pulses did; and the header selects KLU, which the noise deck turns back to the sparse solver. The model's sideband from the phase run at tt was the same to 0.001 dB with either solver. In the sideband bench at tt one 120 ns chain run took 107 to 134 s with eight runs on the machine, against 450 to 470 s before with ten.
 
-The figures moved for two reasons, and each move beyond a tenth of its row's margin is one of them (whole run of trilevel_tx against the clean-clone run of 722b92a). The LO's shape moved the phase run: the model's sideband at tt went from -38.76 to -39.26 dBc with the tanh LO, and to -39.14 dBc with the same trapezoid written as an expression with no breakpoints, whose corners fall between time points, so about half a dB of that figure depends on how the LO's edges are resolved. The chain's worst sideband at each corner moved by at most 0.24 dB, so model_agreement moved by up to 0.5 dB (ss_cold 0.66 to 0.93, ss_hot 1.22 to 0.98, ff_cold 0.94 to 1.41 dB); limiter_output_level at ss_cold went from 0.937 to 0.928 of vdd. The held pins removed a start-up state: in co-simulation the logic's outputs are low at the operating point, so every RF-mode bench started with run and force_n low, the LO path stopped and forced, and trim_bias's taps 32 and 80 mV above their running values at tt; they then crept back over tens of nanoseconds, and the benches that read early in the run read them moving. abtrim's RF runs read 10 to 22 ns after the start: at tt test_bias_shift is now 0.06 mV (3.95 before), RF A/B at code 8 0.984 (0.990), the trimmed A/B 1.008 (1.018) and driver_gain_change 0.10 dB (0.003). The leakage bench, which reads the zero-level carrier 5 to 8 ns after the start, moved most at ss_hot (-45.5 to -43.1 dBc); which of the two causes moved it was not separated.
+The figures moved for two reasons, and each move beyond a tenth of its row's margin is one of them (clean-clone CI of 2fcaf07 against that of 722b92a). The LO's shape moved the phase run: the model's sideband at tt went from -38.76 to -39.26 dBc with the tanh LO, and to -39.14 dBc with the same trapezoid written as an expression with no breakpoints, whose corners fall between time points, so about half a dB of that figure depends on how the LO's edges are resolved. The chain's worst sideband at each corner moved by at most 0.24 dB, so model_agreement moved by up to 0.5 dB (ss_cold 0.66 to 0.93, ss_hot 1.22 to 0.98, ff_cold 0.94 to 1.41 dB); limiter_output_level at ss_cold went from 0.937 to 0.928 of vdd; limiter_tb changed in both ways, which were not separated there. The held pins removed a start-up state: in co-simulation the logic's outputs are low at the operating point, so every RF-mode bench started with run and force_n low, the LO path stopped and forced, and trim_bias's taps 32 and 80 mV above their running values at tt; they then crept back over tens of nanoseconds, and the benches that read early in the run read them moving. abtrim's RF runs read 10 to 22 ns after the start: at tt test_bias_shift is now 0.06 mV (3.95 before), RF A/B at code 8 0.984 (0.990), the trimmed A/B 1.007 (1.018) and driver_gain_change 0.10 dB (0.003). The leakage bench, which reads the zero-level carrier 5 to 8 ns after the start, moved most at ss_hot (-45.5 to -43.1 dBc); which of the two causes moved it was not separated.
 
-Tried and not kept: device bypass (15% less time, 0.56 mV on rf_out's 0.38 V, and it skips device evaluations in every bench); `set xtrtol=7` in the DC test, which gave that run 45% less time and the same readings within 0.07 mV, but iq_gap_test fell from 9.07 to 8.74 ps at tt, against a tenth of its 4.1 ps margin at ff_cold; abstol 1e-9 and vntol 1e-5, which left the Newton iterations within 1%.
+Tried and not kept: device bypass (15% less time, 0.56 mV on rf_out's 0.38 V, and it skips device evaluations in every bench); `set xtrtol=7` in the DC test, which gave that run 45% less time and the same readings within 0.07 mV, but iq_gap_test fell from 9.07 to 8.74 ps at tt, near a tenth of its 4.1 ps margin at ff_cold, where it was not run; abstol 1e-9 and vntol 1e-5, which left the Newton iterations within 1%. The clean-clone CI of 2fcaf07 cost 139.3 minutes of one core for the three configurations with their faults (tools/bench_times.py; sideband 67.8, abtrim 17.8, where the DC test in co-simulation is now the longest run) and took 20.7 minutes on 8 cores; pinned to 2 cores it took 56.4 minutes (114.5 minutes of one core) with identical figures.
 
 ## chain model
 
