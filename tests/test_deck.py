@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from trilevel_tx import deck
+from trilevel_tx import deck, post
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -42,3 +42,13 @@ def test_carrier_run_ends_half_a_step_past_the_grid(stop):
     assert cap == pytest.approx(deck.RF_STEP)
     assert stop < end <= stop + 1.5 * cap
     assert end / cap % 1 == pytest.approx(0.5, abs=1e-6)
+
+
+def test_held_sequencer_ties_its_outputs_where_the_chain_row_expects_them():
+    # the pins subcircuit takes the six core outputs in the order run, force_n, sel_ip, sel_in, sel_qp, sel_qn
+    line = next(line for line in (ROOT / "cells/sequencer_held.spice").read_text().split("\n") if line.startswith("xpins"))
+    ties = line.split()[3:9]
+    expected = ["vdd" if level else "vss" for level in post.SEQUENCER_RESET.values()]
+    assert list(post.SEQUENCER_RESET) == ["v(xdut.run)", "v(xdut.force_n)", "v(xdut.sel_ip)", "v(xdut.sel_in)",
+                                          "v(xdut.sel_qp)", "v(xdut.sel_qn)"]
+    assert ties == expected

@@ -181,11 +181,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | pins at the reset levels, tanh LO, sparse | 5,010 | 0 | 20,508 | 61.7 |
 | the same with KLU (kept) | 5,010 | 0 | 20,508 | 45.7 |
 
-Causes: the bridges' events force time points at every lo_i_p crossing and back the step out about twenty times a carrier period, and any XSPICE device sets trtol to 1; the four pulse sources put sixteen breakpoints in each carrier period, after each of which ngspice cuts the step to a tenth and the integration order to one; the sparse solver is about a quarter slower than KLU on these 1,774 equations. Fix: benches that never raise test_en (sideband, leakage, settling, startup, the model's block runs, abtrim's RF runs, lo_buffer_tb and limiter_tb) take cells/sequencer_held.spice, the sequencer's own pin cells with their inputs tied to the reset levels, while the chain bench at every corner and the DC test keep the logic in co-simulation, and the chain shows its outputs at the reset levels from 1 ns on (row sequencer_static); the LO pins are tanh of a sine with the trapezoid's 32 ps from 10% to 90%, starting low as the pulses did; and the header selects KLU, which the noise deck turns back to the sparse solver. The model's sideband from the phase run at tt was the same to 0.001 dB with either solver. In the sideband bench at tt one 120 ns chain run took 107 to 134 s with eight runs on the machine, against 450 to 470 s before with ten.
+Causes: the bridges' events force time points at every lo_i_p crossing and back the step out about twenty times a carrier period, and any XSPICE device sets trtol to 1; the four pulse sources put sixteen breakpoints in each carrier period, after each of which ngspice cuts the step to a tenth and the integration order to one; the sparse solver is about a quarter slower than KLU on these 1,774 equations. Fix: benches that never raise test_en (sideband, leakage, settling, startup, the model's block runs, abtrim's RF runs, lo_buffer_tb and limiter_tb) take cells/sequencer_held.spice, the sequencer's own pin cells with their inputs tied to the reset levels, while the chain bench at every corner and the DC test keep the logic in co-simulation, and the chain shows its outputs at the reset levels from 1 ns on (row sequencer_static); the LO pins are tanh of a sine with the trapezoid's 32 ps from 10% to 90%, starting low as the pulses did; and the header selects KLU, which the noise deck turns back to the sparse solver. The model's sideband from the phase run at tt was the same to 0.001 dB with either solver (scratch copies of the model bench's phase run). In the sideband bench at tt (`signoff sim`, five samples) one 120 ns chain run took 107 to 134 s with eight runs on the machine, against 450 to 470 s for b2c98c0 with ten.
 
-The figures moved for two reasons, and each move beyond a tenth of its row's margin is one of them (clean-clone CI of 2fcaf07 against that of 722b92a). The LO's shape moved the phase run: the model's sideband at tt went from -38.76 to -39.26 dBc with the tanh LO, and to -39.14 dBc with the same trapezoid written as an expression with no breakpoints, whose corners fall between time points, so about half a dB of that figure depends on how the LO's edges are resolved. The chain's worst sideband at each corner moved by at most 0.24 dB, so model_agreement moved by up to 0.5 dB (ss_cold 0.66 to 0.93, ss_hot 1.22 to 0.98, ff_cold 0.94 to 1.41 dB); limiter_output_level at ss_cold went from 0.937 to 0.928 of vdd; limiter_tb changed in both ways, which were not separated there. The held pins removed a start-up state: in co-simulation the logic's outputs are low at the operating point, so every RF-mode bench started with run and force_n low, the LO path stopped and forced, and trim_bias's taps 32 and 80 mV above their running values at tt; they then crept back over tens of nanoseconds, and the benches that read early in the run read them moving. abtrim's RF runs read 10 to 22 ns after the start: at tt test_bias_shift is now 0.06 mV (3.95 before), RF A/B at code 8 0.984 (0.990), the trimmed A/B 1.007 (1.018) and driver_gain_change 0.10 dB (0.003). The leakage bench, which reads the zero-level carrier 5 to 8 ns after the start, moved most at ss_hot (-45.5 to -43.1 dBc); which of the two causes moved it was not separated.
+The figures moved for two reasons, and each move beyond a tenth of its row's margin is one of them (clean-clone CI of 2fcaf07 against that of 722b92a). The LO's shape moved the phase run: in scratch copies of the model bench's phase run at tt, the model's sideband went from -38.76 to -39.26 dBc with the tanh LO, and to -39.14 dBc with the same trapezoid written as an expression with no breakpoints, whose corners fall between time points, so about half a dB of that figure depends on how the LO's edges are resolved. The chain's worst sideband at each corner moved by at most 0.24 dB, so model_agreement moved by up to 0.5 dB (ss_cold 0.66 to 0.93, ss_hot 1.22 to 0.98, ff_cold 0.94 to 1.41 dB); limiter_output_level at ss_cold went from 0.937 to 0.928 of vdd; limiter_tb changed in both ways, which were not separated there. The held pins removed a start-up state: in co-simulation the logic's outputs are low at the operating point, so every RF-mode bench started with run and force_n low, the LO path stopped and forced, and trim_bias's taps 32 and 80 mV above their running values at tt (abtrim's RF run at code 0, `signoff sim` of b2c98c0 and of this change); they then crept back over tens of nanoseconds, and the benches that read early in the run read them moving. abtrim's RF runs read 10 to 22 ns after the start: at tt test_bias_shift is now 0.06 mV (3.95 before), RF A/B at code 8 0.984 (0.990), the trimmed A/B 1.007 (1.018) and driver_gain_change 0.10 dB (0.003). The leakage bench, which reads the zero-level carrier 5 to 8 ns after the start, moved most at ss_hot (-45.5 to -43.1 dBc); which of the two causes moved it was not separated.
 
-Tried and not kept: device bypass (15% less time, 0.56 mV on rf_out's 0.38 V, and it skips device evaluations in every bench); `set xtrtol=7` in the DC test, which gave that run 45% less time and the same readings within 0.07 mV, but iq_gap_test fell from 9.07 to 8.74 ps at tt, near a tenth of its 4.1 ps margin at ff_cold, where it was not run; abstol 1e-9 and vntol 1e-5, which left the Newton iterations within 1%. The clean-clone CI of 2fcaf07 cost 139.3 minutes of one core for the three configurations with their faults (tools/bench_times.py; sideband 67.8, abtrim 17.8, where the DC test in co-simulation is now the longest run) and took 20.7 minutes on 8 cores; pinned to 2 cores it took 56.4 minutes (114.5 minutes of one core) with identical figures.
+Tried on scratch decks and not kept: device bypass (15% less time, 0.56 mV on rf_out's 0.38 V, and it skips device evaluations in every bench); `set xtrtol=7` in the DC test, which gave that run 45% less time and the same readings within 0.07 mV, but iq_gap_test fell from 9.07 to 8.74 ps at tt, near a tenth of its 4.1 ps margin at ff_cold, where it was not run; abstol 1e-9 and vntol 1e-5, which left the Newton iterations within 1%. The clean-clone CI of 2fcaf07 cost 139.3 minutes of one core for the three configurations with their faults (tools/bench_times.py; sideband 67.8, abtrim 17.8, where the DC test in co-simulation is now the longest run) and took 20.7 minutes on 8 cores; pinned to 2 cores it took 56.4 minutes (114.5 minutes of one core) with identical figures.
 
 ## chain model
 
