@@ -11,7 +11,7 @@ trilevel_tx leakage: carrier at zero envelope against full level, static phase
 .include lo.spice
 .include baseband.spice
 .include signals.spice
-venv env_source 0 pwl(0 0 8n 0 8.1n 0.5)
+venv env_source 0 pwl(0 0 14n 0 14.1n 0.5)
 vtrim3 trim3 0 {vdda}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
@@ -21,9 +21,9 @@ vtest test_en 0 0
 * control
 .control
 set num_threads=1
-save v(rf_out)
-tran 2p 14.004n 0 8p
+save v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)
+tran 2p 30.004n 0 8p
 set wr_singlescale
 set wr_vecnames
-wrdata leakage.txt v(rf_out)
+wrdata leakage.txt v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)
 .endc

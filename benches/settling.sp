@@ -12,14 +12,16 @@ trilevel_tx settling: all six envelope steps at 522.24 MHz, static phase
 .include lo.spice
 .include baseband.spice
 .include signals.spice
-* held levels 0, 0.25, 0.5 for the targets, then one symbol each of 0.25 0 0.5 0 0.25 0.5
-venv env_source 0 pwl(0 0 4.95n 0 5.05n 0.25 8.95n 0.25 9.05n 0.5
-+ {13n - 50p} 0.5 {13n + 50p} 0.25
-+ {13n + symbol - 50p} 0.25 {13n + symbol + 50p} 0
-+ {13n + 2 * symbol - 50p} 0 {13n + 2 * symbol + 50p} 0.5
-+ {13n + 3 * symbol - 50p} 0.5 {13n + 3 * symbol + 50p} 0
-+ {13n + 4 * symbol - 50p} 0 {13n + 4 * symbol + 50p} 0.25
-+ {13n + 5 * symbol - 50p} 0.25 {13n + 5 * symbol + 50p} 0.5)
+* levels 0, 0.25 and 0.5 held for the targets, then one symbol each of 0.25 0 0.5 0 0.25 0.5 from 39 ns
+.param hold = 12n
+.param start = {14n + 2 * hold + 1n}
+venv env_source 0 pwl(0 0 {14n - 50p} 0 {14n + 50p} 0.25 {14n + hold - 50p} 0.25 {14n + hold + 50p} 0.5
++ {start - 50p} 0.5 {start + 50p} 0.25
++ {start + symbol - 50p} 0.25 {start + symbol + 50p} 0
++ {start + 2 * symbol - 50p} 0 {start + 2 * symbol + 50p} 0.5
++ {start + 3 * symbol - 50p} 0.5 {start + 3 * symbol + 50p} 0
++ {start + 4 * symbol - 50p} 0 {start + 4 * symbol + 50p} 0.25
++ {start + 5 * symbol - 50p} 0.25 {start + 5 * symbol + 50p} 0.5)
 vtrim3 trim3 0 {vdda}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
@@ -29,9 +31,9 @@ vtest test_en 0 0
 * control
 .control
 set num_threads=1
-save v(rf_out)
-tran 2p 27.002n 0 4p
+save v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)
+tran 2p 53.002n 0 4p
 set wr_singlescale
 set wr_vecnames
-wrdata settling.txt v(rf_out)
+wrdata settling.txt v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)
 .endc

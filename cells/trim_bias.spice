@@ -30,12 +30,12 @@ xkick_replica vdda wake rtop vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * The replica current is a vgs/r current: the core's current less the diode's, which leaves the resistor's. It spreads
 * less over corners than the constant-gm current (ss_cold 0.63 of tt).
 xpthreshold threshold mirror vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnthreshold threshold threshold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ short and narrow, so its vgs rises with temperature enough to flatten vgs/r
-xrthreshold threshold vssa vssa sky130_fd_pr__res_high_po w=0.35 l=57
+xnthreshold threshold threshold vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ nine times the area of a 0.42/0.15 diode, whose mismatch spread the d2s current from 0.7 to 6.9 mA
+xrthreshold threshold vssa vssa sky130_fd_pr__res_high_po w=0.35 l=56
 
 * replica current
 xpreference rtop mirror vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58  $ four core currents
-xnsubtract rtop threshold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ less four diode currents, about 61 uA into the stack
+xnsubtract rtop threshold vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 m=4 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ less four diode currents, about 61 uA into the stack
 xcrtop rtop vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ dominant pole of the replica loop
 
 * replica stack

@@ -369,3 +369,26 @@ def test_limiter_bench_without_its_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         post.limiter_tb()
+
+
+# trim span
+
+def test_trim_span_of_a_straight_ramp():
+    ratios = [0.94 + 0.008 * code for code in range(16)]
+    found = dctest.trim_span(ratios)
+    assert found["span"] == pytest.approx(0.12)
+    assert found["largest_step"] == pytest.approx(0.008)
+    assert found["reversals"] == 0
+
+
+@pytest.mark.parametrize("ratios", [[1.0, 1.02, 1.01, 1.05], [1.05, 1.01, 1.02, 1.0]])
+def test_trim_span_counts_a_reversal_in_both_directions(ratios):
+    found = dctest.trim_span(ratios)
+    assert found["span"] == pytest.approx(0.05)
+    assert found["largest_step"] == pytest.approx(0.04)
+    assert found["reversals"] == 1
+
+
+def test_trim_span_needs_two_codes():
+    with pytest.raises(ValueError):
+        dctest.trim_span([1.0])

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy
 
-from . import dctest, phasor, timing, waveform
+from . import bias, dctest, phasor, timing, waveform
 from .deck import carrier_run, simulate
 from .deck import preamble as shared_preamble
 from .post import CARRIER, PHASES, SWITCH_ON, say
@@ -11,6 +11,7 @@ LEVELS = (0.0, 0.25, 0.5)
 PHASE = numpy.pi / 4
 UNTRIMMED = 8
 BIASES = ["v(xdut.tap_cs)", "v(xdut.tap_cd)", "v(xdut.lift_bias)", "v(xdut.xdriver.bias)"]
+SAVED = list(dict.fromkeys(BIASES + bias.NODES))
 
 # test-mode timing: tester pulses on lo_i_p, code and level holds
 PULSE = 2e-9
@@ -23,10 +24,11 @@ SAMPLE = 1e-9
 EDGE = 100e-12
 LO_EDGE = 40e-12
 
-# rf runs: the supplies settle from an operating point with the LO stopped, then each level is held to settle
-RF_START = 10e-9
+# rf run: from an operating point with the LO running, each code settles at env = 0 and each level is held, so every
+# reading waits for the biases (bias.settled)
+RF_SETTLE = 14e-9
 RF_HOLD = 6e-9
-
+RF_WINDOW = 3e-9
 
 class Timeline:
     """Piecewise-linear sources built step by step, with 100 ps edges."""
@@ -131,15 +133,17 @@ def dc_test():
               f"vtest test_en 0 {scaled(line.pwl('test'), '{vdd}')}",
               *[f"vtrim{bit} trim{bit} 0 {scaled(line.pwl(f'trim{bit}'), '{vdda}')}" for bit in range(4)],
               "rmeter test_out 0 10meg",
-              ".control", "set num_threads=1", f"save v(test_out) {' '.join(PHASES)} {' '.join(BIASES)}",
+              ".control", "set num_threads=1", f"save v(test_out) {' '.join(PHASES)} {' '.join(SAVED)}",
               f"tran 10p {stop:.6g} 0 50p", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata dc.txt v(test_out) {' '.join(PHASES)} {' '.join(BIASES)}", ".endc"]
-    data = waveform.read(simulate("dc", lines), ["time", "v(test_out)", *PHASES, *BIASES])
+              f"wrdata dc.txt v(test_out) {' '.join(PHASES)} {' '.join(SAVED)}", ".endc"]
+    data = waveform.read(simulate("dc", lines), ["time", "v(test_out)", *PHASES, *SAVED])
     reading = {key: mean(data, "v(test_out)", at - SAMPLE, at) for key, at in samples.items()}
-    biases = {name: mean(data, name, samples[0, UNTRIMMED, 0.0] - SAMPLE, samples[0, UNTRIMMED, 0.0]) for name in BIASES}
+    at = samples[0, UNTRIMMED, 0.0]
+    drift = bias.settled(data, at, bias.STILL)
+    biases = {name: mean(data, name, at - SAMPLE, at) for name in BIASES}
     gap = min(timing.gaps(data["time"], data[one], data[other], SWITCH_ON).min()
               for one, other in ((PHASES[0], PHASES[1]), (PHASES[2], PHASES[3])))
-    return reading, biases, gap
+    return reading, biases, gap, drift
 
 
 def scaled(pwl, supply):
@@ -157,33 +161,46 @@ def mean(data, name, start, stop):
     return float(numpy.mean(data[name][window]))
 
 
-def rf_test(code):
-    """RF mode at one code: env held at 0, 0.25 and 0.5 V; phasors at the D2S output and at rf_out."""
-    line = Timeline(env=0)
-    line.wait(RF_START)
-    for level in LEVELS[1:]:
-        line.set("env", level)
-        line.wait(RF_HOLD)
+def rf_test(codes):
+    """RF mode, one run: each code settles at env = 0, then env is held at 0.25 and 0.5 V; phasors at the D2S output
+    and at rf_out, and the biases at env = 0 of the first code."""
+    line = Timeline(env=0, **code_bits(codes[0]))
+    reads = {}
+    for index, code in enumerate(codes):
+        for bit, value in code_bits(code).items():
+            line.set(bit, value)
+        line.wait(RF_SETTLE)
+        reads[code, 0.0] = line.now
+        for level in LEVELS[1:]:
+            line.set("env", level)
+            line.wait(RF_HOLD)
+            reads[code, level] = line.now
+        line.set("env", 0)
     stop = line.now
-    bits = code_bits(code)
-    lines = preamble(f"abtrim: RF levels at code {code}", "held")
+    name = "rf" + "_".join(str(code) for code in codes)
+    lines = preamble(f"abtrim: RF levels at codes {', '.join(str(code) for code in codes)}", "held")
     lines += [f'.include "{Path.cwd()}/benches/lo.spice"', f"venv env_source 0 {line.pwl('env')}", "vtest test_en 0 0",
-              *[f"vtrim{bit} trim{bit} 0 {'{vdda}' if bits[f'trim{bit}'] else 0}" for bit in range(4)],
-              ".control", "set num_threads=1", f"save v(rf_out) v(xdut.d2s_out) {' '.join(BIASES)}",
+              *[f"vtrim{bit} trim{bit} 0 {scaled(line.pwl(f'trim{bit}'), '{vdda}')}" for bit in range(4)],
+              ".control", "set num_threads=1", f"save v(rf_out) v(xdut.d2s_out) {' '.join(SAVED)}",
               carrier_run(stop), "set wr_singlescale", "set wr_vecnames",
-              f"wrdata rf{code}.txt v(rf_out) v(xdut.d2s_out) {' '.join(BIASES)}", ".endc"]
-    data = waveform.read(simulate(f"rf{code}", lines), ["time", "v(rf_out)", "v(xdut.d2s_out)", *BIASES])
-    ends = [RF_START + index * RF_HOLD for index in range(len(LEVELS))]
-    output = [phasor.level(data["time"], data["v(rf_out)"], CARRIER, end - 3e-9, end) for end in ends]
-    inner = [phasor.level(data["time"], data["v(xdut.d2s_out)"], CARRIER, end - 3e-9, end) for end in ends]
-    gains = [abs(output[index] - output[0]) / abs(inner[index] - inner[0]) for index in (1, 2)]
-    biases = {name: mean(data, name, ends[0] - 3e-9, ends[0]) for name in BIASES}
-    return {"ab": phasor.ab_ratio(*output), "ab_d2s": phasor.ab_ratio(*inner),
-            "gain_change_db": abs(20 * numpy.log10(gains[1] / gains[0])), "biases": biases}
+              f"wrdata {name}.txt v(rf_out) v(xdut.d2s_out) {' '.join(SAVED)}", ".endc"]
+    data = waveform.read(simulate(name, lines), ["time", "v(rf_out)", "v(xdut.d2s_out)", *SAVED])
+    first = reads[codes[0], 0.0]
+    drift = max(bias.settled(data, at, bias.STILL if at == first else bias.QUIET) for at in reads.values())
+    results = {}
+    for code in codes:
+        ends = [reads[code, level] for level in LEVELS]
+        output = [phasor.level(data["time"], data["v(rf_out)"], CARRIER, end - RF_WINDOW, end) for end in ends]
+        inner = [phasor.level(data["time"], data["v(xdut.d2s_out)"], CARRIER, end - RF_WINDOW, end) for end in ends]
+        gains = [abs(output[index] - output[0]) / abs(inner[index] - inner[0]) for index in (1, 2)]
+        results[code] = {"ab": phasor.ab_ratio(*output), "ab_d2s": phasor.ab_ratio(*inner),
+                         "gain_change_db": abs(20 * numpy.log10(gains[1] / gains[0]))}
+    biases = {name: mean(data, name, first - SAMPLE, first) for name in BIASES}
+    return results, biases, drift
 
 
 def main():
-    reading, dc_biases, gap = dc_test()
+    reading, dc_biases, gap, dc_drift = dc_test()
     ratios, steps = {}, {}
     for code in range(16):
         difference = dctest.difference({level: reading[0, code, level] for level in LEVELS},
@@ -191,7 +208,7 @@ def main():
         ratios[code] = dctest.ab_dc(*(difference[level] for level in LEVELS))
         steps[code] = difference
     chosen, _ = dctest.nearest_code(ratios)
-    runs = {code: rf_test(code) for code in dict.fromkeys((chosen, UNTRIMMED))}
+    runs, rf_biases, rf_drift = rf_test(list(dict.fromkeys((UNTRIMMED, chosen, 0, 15))))
     untrimmed = steps[UNTRIMMED]
     say("trim_code", chosen)
     say("ab_trimmed", runs[chosen]["ab"])
@@ -203,11 +220,20 @@ def main():
     for level, name in zip(LEVELS, ("zero", "mid", "full")):
         say(f"d_{name}_mv", 1e3 * untrimmed[level])
     say("dc_step_ratio", untrimmed[0.5] / untrimmed[0.25])
+    say("ab_trim_error", abs(runs[chosen]["ab"] - 1))
+    span = dctest.trim_span([ratios[code] for code in range(16)])
+    say("trim_span_dc", span["span"])
+    say("trim_span_rf", abs(runs[15]["ab"] - runs[0]["ab"]))
+    say("trim_span", min(span["span"], abs(runs[15]["ab"] - runs[0]["ab"])))
+    say("trim_step_max", span["largest_step"])
+    say("trim_reversals", span["reversals"])
     say("driver_gain_change_db", max(run["gain_change_db"] for run in runs.values()))
-    shifts = {name: abs(dc_biases[name] - runs[UNTRIMMED]["biases"][name]) for name in BIASES}
+    shifts = {name: abs(dc_biases[name] - rf_biases[name]) for name in BIASES}
     say("test_bias_shift_mv", 1e3 * max(shifts.values()))
     for name, shift in shifts.items():
         say("shift_" + name.removeprefix("v(xdut.").rstrip(")").replace(".", "_") + "_mv", 1e3 * shift)
+    say("dc_bias_drift_mv", 1e3 * dc_drift)
+    say("rf_bias_drift_mv", 1e3 * rf_drift)
     say("iq_gap_ps", 1e12 * gap)
 
 

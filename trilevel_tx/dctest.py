@@ -19,3 +19,14 @@ def nearest_code(ratios):
         raise ValueError("no trim code was measured")
     code = min(sorted(ratios), key=lambda key: abs(ratios[key] - 1))
     return code, ratios[code]
+
+
+def trim_span(ratios):
+    """Span of A/B over the codes in order (last less first, as a size), its largest step between neighbouring codes,
+    and the number of steps against the direction from the first code to the last."""
+    if len(ratios) < 2:
+        raise ValueError("a span needs two codes or more")
+    steps = [after - before for before, after in zip(ratios, ratios[1:])]
+    direction = 1 if ratios[-1] >= ratios[0] else -1
+    return {"span": abs(ratios[-1] - ratios[0]), "largest_step": max(abs(step) for step in steps),
+            "reversals": sum(1 for step in steps if step * direction < 0)}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import compression, phasor, power, settling, stream, stress, timing, waveform
+from . import bias, compression, phasor, power, settling, stream, stress, timing, waveform
 
 CARRIER = 2.6e9
 RATE = 10e6
@@ -129,22 +129,33 @@ def chain():
     say("sequencer_moved_outputs", outputs_off_reset(data, data["v(vdd)"], SEQUENCER_RESET, SEQUENCER_SETTLED))
 
 
+# leakage: env at zero until the step to full level, each read in the 3 ns before its end once the biases are quiet
+LEAKAGE_STEP = 14e-9
+LEAKAGE_END = 30e-9
+LEVEL_WINDOW = 3e-9
+
+
 def leakage():
-    data = waveform.read(folder() / "leakage.txt", ["time", "v(rf_out)"])
-    zero = phasor.level(data["time"], data["v(rf_out)"], CARRIER, 5e-9, 8e-9)
-    full = phasor.level(data["time"], data["v(rf_out)"], CARRIER, 11e-9, 14e-9)
+    data = waveform.read(folder() / "leakage.txt", ["time", "v(rf_out)", *bias.NODES])
+    drift = max(bias.settled(data, at, bias.QUIET) for at in (LEAKAGE_STEP, LEAKAGE_END))
+    zero = phasor.level(data["time"], data["v(rf_out)"], CARRIER, LEAKAGE_STEP - LEVEL_WINDOW, LEAKAGE_STEP)
+    full = phasor.level(data["time"], data["v(rf_out)"], CARRIER, LEAKAGE_END - LEVEL_WINDOW, LEAKAGE_END)
     say("leakage_dbc", 20 * numpy.log10(abs(zero) / abs(full)))
+    say("bias_drift_mv", 1e3 * drift)
 
 
-SETTLING_START = 13e-9
+# settling: the three levels held for the targets, then one symbol each of SETTLING_LEVELS from SETTLING_START
+SETTLING_HOLD = 12e-9
+SETTLING_TARGETS = {0: 14e-9, 0.25: 14e-9 + SETTLING_HOLD, 0.5: 14e-9 + 2 * SETTLING_HOLD}
+SETTLING_START = 14e-9 + 2 * SETTLING_HOLD + 1e-9
 SETTLING_LEVELS = [0.25, 0, 0.5, 0, 0.25, 0.5]
 
 
 def settle():
-    data = waveform.read(folder() / "settling.txt", ["time", "v(rf_out)"])
+    data = waveform.read(folder() / "settling.txt", ["time", "v(rf_out)", *bias.NODES])
     time, value = data["time"], data["v(rf_out)"]
-    targets = {level: phasor.level(time, value, CARRIER, start, start + 3e-9)
-               for level, start in ((0, 1.8e-9), (0.25, 5.8e-9), (0.5, 9.8e-9))}
+    drift = max(bias.settled(data, at, bias.QUIET) for at in SETTLING_TARGETS.values())
+    targets = {level: phasor.level(time, value, CARRIER, at - LEVEL_WINDOW, at) for level, at in SETTLING_TARGETS.items()}
     symbol = 1 / stream.SYMBOL_RATE
     worst, previous, unsettled = 0.0, 0.5, 0
     for index, level in enumerate(SETTLING_LEVELS):
@@ -159,6 +170,7 @@ def settle():
         worst, previous = max(worst, delay), level
     say("settle_ns", 1e9 * worst)
     say("unsettled_steps", unsettled)
+    say("bias_drift_mv", 1e3 * drift)
 
 
 def startup():

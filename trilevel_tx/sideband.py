@@ -2,11 +2,11 @@ from pathlib import Path
 
 import numpy
 
-from . import blocks, model, phasor, spectrum, waveform
+from . import bias, blocks, model, phasor, spectrum, waveform
 from .deck import carrier_run, preamble, simulate
 from .post import CARRIER, RATE, say
 
-# the chain settles for 20 ns, then one period of the 10 MHz rotation
+# the chain settles for 20 ns, then one period of the 10 MHz rotation; the window waits for the biases (bias.settled)
 START = 20e-9
 STOP = 120e-9
 ORDERS = range(-7, 9)
@@ -16,19 +16,21 @@ def chain():
     lines = preamble("trilevel_tx sideband: full envelope, phase rotating at 10 MHz, 20 ns then a 100 ns window", "held")
     lines += [f".param rate = {RATE:g} phase = 0", f'.include "{Path.cwd()}/benches/baseband.spice"',
               f'.include "{Path.cwd()}/benches/lo.spice"', "venv env_source 0 0.5", *blocks.code_8(),
-              ".control", "set num_threads=1", "save v(rf_out)", carrier_run(STOP + 0.2e-9),
-              "set wr_singlescale", "set wr_vecnames", "wrdata sideband.txt v(rf_out)", ".endc"]
-    data = waveform.read(simulate("sideband", lines), ["time", "v(rf_out)"])
-    return spectrum.tones(data["time"], data["v(rf_out)"], CARRIER, RATE, START, STOP, ORDERS)
+              ".control", "set num_threads=1", f"save v(rf_out) {' '.join(bias.NODES)}", carrier_run(STOP + 0.2e-9),
+              "set wr_singlescale", "set wr_vecnames", f"wrdata sideband.txt v(rf_out) {' '.join(bias.NODES)}", ".endc"]
+    data = waveform.read(simulate("sideband", lines), ["time", "v(rf_out)", *bias.NODES])
+    drift = bias.settled(data, START, bias.QUIET)
+    return spectrum.tones(data["time"], data["v(rf_out)"], CARRIER, RATE, START, STOP, ORDERS), drift
 
 
 def main():
-    tones = chain()
+    tones, drift = chain()
     worst, order = spectrum.sideband_dbc(tones)
     say("sideband_dbc", worst)
     say("sideband_order", order)
     say("carrier_full_dbc", 20 * numpy.log10(abs(tones[0]) / abs(tones[1])))
     say("wanted_dbm", phasor.dbm(abs(tones[1])))
+    say("bias_drift_mv", 1e3 * drift)
 
     # the model's sideband from the block run at the same corner and sample
     phases, psi, delay = blocks.phase_transfer()

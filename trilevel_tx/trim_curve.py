@@ -10,10 +10,10 @@ CODES = range(16)
 
 def main():
     """A/B against trim code in the DC test and in RF mode at one corner, for the datasheet; not run in CI."""
-    reading, _, _ = abtrim.dc_test()
+    reading, _, _, _ = abtrim.dc_test()
     workers = int(os.environ.get("TRIM_CURVE_WORKERS", "8"))
     with ThreadPoolExecutor(workers) as pool:
-        runs = dict(zip(CODES, pool.map(abtrim.rf_test, CODES)))
+        runs = dict(zip(CODES, pool.map(lambda code: abtrim.rf_test([code])[0][code], CODES)))
     lines = ["code ab_dc ab_rf"]
     for code in CODES:
         difference = dctest.difference({level: reading[0, code, level] for level in abtrim.LEVELS},
