@@ -23,7 +23,7 @@ xwake_load wake vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.1
 xcwake wake vdda sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ wake follows the supply ramp, so the kicks act from the first ns
 xwake_sense wake bias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkick mirror wake vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkick_lift lift_bias wake vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the lift node carries the d2s lift gate, too slow for the diode alone
+xkick_lift lift_bias wake vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the lift node carries the d2s lift gate, too slow for the diode alone
 xkick_replica vdda wake rtop vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ brings rtop to about one vgs below wake, near its final level
 
 * threshold share
@@ -67,12 +67,21 @@ xs12 tap13 tap12 vssa sky130_fd_pr__res_high_po w=3 l=0.5
 xs13 tap14 tap13 vssa sky130_fd_pr__res_high_po w=3 l=0.5
 xs14 tap15 tap14 vssa sky130_fd_pr__res_high_po w=3 l=0.5
 
-* lift and follower bias
-xnlift lift_bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=10.2 l=0.5 ad=2.96 as=2.96 pd=21.98 ps=21.98  $ 150 uA, so the lift node settles in a few ns after power-up
-xplift lift_bias lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* follower bias
+xnfollower follower_bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=10.2 l=0.5 ad=2.96 as=2.96 pd=21.98 ps=21.98  $ 150 uA, so the follower node settles in a few ns after power-up
+xpfollower follower_bias follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* lift bias
+* The lift current is 1.35 core currents less one threshold diode current, which is about 1.2 times higher at ss_hot
+* than at ss_cold against 1.7 for the core alone, so the cd gate's base sits in the same window at both.
+xpshare share mirror vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xnshare_subtract share threshold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnshare share share vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ about 24 uA
+xnlift lift_bias share vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 80 uA, half the d2s lift
+xplift lift_bias lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=260 l=1 ad=75.4 as=75.4 pd=520.58 ps=520.58  $ the lift's density, a quarter of the follower sources'
 
 * replica gates
-xsource_replica replica_tap lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=14.4 l=0.5 ad=4.18 as=4.18 pd=29.38 ps=29.38  $ 1/5 of the cs source
+xsource_replica replica_tap follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=14.4 l=0.5 ad=4.18 as=4.18 pd=29.38 ps=29.38  $ 1/5 of the cs source
 xfollow_replica vssa tap8 replica_tap replica_tap sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1/5 of the cs follower
 xrupper0 replica_tap rupper_1 vssa sky130_fd_pr__res_high_po w=0.69 l=6
 xrupper1 rupper_1 rupper_2 vssa sky130_fd_pr__res_high_po w=0.69 l=6
@@ -94,12 +103,12 @@ xrcd_lower1 rcd_lower_1 rcd_lower_2 vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
 xrcd_lower2 rcd_lower_2 rcd_lower_3 vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
 xrcd_lower3 rcd_lower_3 rcd_lower_4 vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
 xrcd_lower4 rcd_lower_4 vssa vssa sky130_fd_pr__res_high_po w=0.69 l=14.2
-xlift_replica gate_cd_replica lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=2 ad=15.08 as=15.08 pd=104.58 ps=104.58  $ 1/5 of the d2s lift
+xlift_replica gate_cd_replica lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=1 ad=30.16 as=30.16 pd=208.58 ps=208.58  $ 1/5 of the d2s lift
 
 * followers
-xsource_cs tap_cs lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 320 uA at tt, of which the cs divider takes about 100 uA
+xsource_cs tap_cs follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 320 uA at tt, of which the cs divider takes about 100 uA
 xfollow_cs vssa selected tap_cs tap_cs sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsource_cd tap_cd lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 100 uA, so tap_cd reaches its level in about 15 ns after power-up
+xsource_cd tap_cd follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 100 uA, so tap_cd reaches its level in about 15 ns after power-up
 xfollow_cd vssa tap8 tap_cd tap_cd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ also sinks the lift current that returns through the cd divider
 
 * decoupling
