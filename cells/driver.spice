@@ -21,8 +21,8 @@ xkick mirror wake vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * output leg
 * Take the gate feed from a leg of its own, so charging the coil return never loads the reference loop, which
 * stalled for 20 ns near its start point when it carried that load.
-xpout bias_out mirror vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ a copy of the reference branch
-xnout bias_out bias_out vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1/45 of the main device: 10.4 mA in the stage at tt
+xpout bias_out mirror vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ four copies of the reference branch, so bias_out is stiff enough to hold the gate against the d2s's dc moves
+xnout bias_out bias_out vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1/11.25 of the main device at four times the leg current: 10.4 mA in the stage at tt
 
 * output leg boost while the timer runs
 xpboost_switch boost_p boost_p_gate vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -40,11 +40,14 @@ xboost_p_gate boost_p_gate starting vdda vssa driver_inverter
 xboost_n_gate boost_n_gate boost_p_gate vdda vssa driver_inverter
 
 * gate feed
-xriso bias_out coil_return vssa sky130_fd_pr__res_high_po w=1 l=1.55  $ 0.5 kohm, 2.6 GHz at the coil return stays 30 dB below the gate
+* Keep the gate's dc return near 0.3 kohm in all: the 3 pF blocking capacitor passes the d2s's dc moves to the gate,
+* and the gate's offset is about this resistance times 3 pF times their slope.
+xriso bias_out coil_return vssa sky130_fd_pr__res_high_po w=5.73 l=1.3  $ about 150 ohm
 xcreturn coil_return vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, the coil's ac ground
-lgate coil_return gate_coil 4.6n  $ less than 5.3 nH for the 450 um device's larger cgs, so the gate tank stays below the carrier
-rgate gate_coil gate 10.8  $ q 8 at 2.6 GHz
-xcin in gate sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF
+lgate coil_return gate_coil 4.3n  $ centres the gate tank on the carrier with cgs and the feed's share of the blocking capacitor
+rgate gate_coil gate 8.78  $ q 8 at 2.6 GHz
+xrfeed in feed vssa sky130_fd_pr__res_high_po w=12.7 l=0.5  $ about 46 ohm, loads the gate tank to q 1.3 so envelope steps do not ring; the d2s's 15 to 25 ohm is the smaller share
+xcin feed gate sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ about 3 pF, 20 ohm at the carrier
 
 * stage
 xmain cascode gate vssa vssa sky130_fd_pr__nfet_01v8 w=450 l=0.3 ad=130.5 as=130.5 pd=900.58 ps=900.58  $ 23 uA/um: more gm per mA than 300 um at 14 mA, and the gain change stays under 0.13 dB at ff_cold; l=0.3 so it and the reference follow square law alike
