@@ -19,7 +19,7 @@ TO_QUADRANT_0 = 3
 TO_QUADRANT_2 = 4
 TO_RF_MODE = 5
 HOLD_CODE = 12e-9
-HOLD_LEVEL = 4e-9
+HOLD_LEVEL = 12e-9
 SAMPLE = 1e-9
 EDGE = 100e-12
 LO_EDGE = 40e-12
@@ -139,8 +139,10 @@ def dc_test():
     data = waveform.read(simulate("dc", lines), ["time", "v(test_out)", *PHASES, *SAVED])
     reading = {key: mean(data, "v(test_out)", at - SAMPLE, at) for key, at in samples.items()}
     at = samples[0, UNTRIMMED, 0.0]
-    drift = bias.settled(data, at, bias.STILL)
+    bias.settled(data, at, bias.STILL, BIASES)
     biases = {name: mean(data, name, at - SAMPLE, at) for name in BIASES}
+    drift = max(abs(mean(data, "v(test_out)", at - SAMPLE, at) - mean(data, "v(test_out)", at - 2 * SAMPLE, at - SAMPLE))
+                for at in samples.values())
     gap = min(timing.gaps(data["time"], data[one], data[other], SWITCH_ON).min()
               for one, other in ((PHASES[0], PHASES[1]), (PHASES[2], PHASES[3])))
     return reading, biases, gap, drift
