@@ -26,7 +26,7 @@ xnout bias_out bias_out vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=
 
 * output leg boost while the timer runs
 xpboost_switch boost_p boost_p_gate vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xpboost bias_out mirror boost_p vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ four times the leg, about 1 mA into the gate feed
+xpboost bias_out mirror boost_p vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ about 1 mA into the gate feed, as much again as the leg
 xnboost bias_out bias_out boost_n vssa sky130_fd_pr__nfet_01v8 w=34 l=0.3 ad=9.86 as=9.86 pd=68.58 ps=68.58  $ the boost's density with its switch's drop, so bias_out holds its level
 xnboost_switch boost_n boost_n_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -43,9 +43,9 @@ xboost_n_gate boost_n_gate boost_p_gate vdda vssa driver_inverter
 * Keep the gate's dc return near 0.3 kohm in all: the 3 pF blocking capacitor passes the d2s's dc moves to the gate,
 * and the gate's offset is about this resistance times 3 pF times their slope.
 xriso bias_out coil_return vssa sky130_fd_pr__res_high_po w=5.73 l=1.3  $ about 150 ohm
-xcreturn coil_return vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, the coil's ac ground
-lgate coil_return gate_coil 4.3n  $ centres the gate tank on the carrier with cgs and the feed's share of the blocking capacitor
-rgate gate_coil gate 8.78  $ q 8 at 2.6 GHz
+xcreturn coil_return vssa sky130_fd_pr__cap_mim_m3_1 w=63.5 l=63.5  $ 8 pF, the coil's ac ground: 4 pF left a quarter of the gate's carrier on the return, lost in the 150 ohm
+lgate coil_return gate_coil 3.9n  $ centres the gate tank on the carrier with cgs and the feed's share of the blocking capacitor
+rgate gate_coil gate 7.96  $ q 8 at 2.6 GHz
 xrfeed in feed vssa sky130_fd_pr__res_high_po w=12.7 l=0.5  $ about 46 ohm, loads the gate tank to q 1.3 so envelope steps do not ring; the d2s's 15 to 25 ohm is the smaller share
 xcin feed gate sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ about 3 pF, 20 ohm at the carrier
 
