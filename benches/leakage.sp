@@ -11,7 +11,7 @@ trilevel_tx leakage: carrier at zero envelope against full level, static phase
 .include lo.spice
 .include baseband.spice
 .include signals.spice
-venv env_source 0 pwl(0 0 14n 0 14.1n 0.5)
+venv env_source 0 pwl(0 0 14.002n 0 14.102n 0.5)
 vtrim3 trim3 0 {vdda}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0

@@ -6,8 +6,9 @@
 * Start the wave an eighth of a period in, with lo_i_p and lo_q_n high, so the operating point has a quad switch on
 * each side, as running: with every pin low the quad was open, up_p and up_n floated to the D2S gates, and the rf
 * biases then moved for 30 to 40 ns at ss_hot and ff_cold.
-* Hazard: without breakpoints a run steps on its step cap's grid, and a stop on that grid can leave a last step under
-* delmin, which aborts the run, so every deck with this LO ends half a step off the grid (14.004 ns, not 14).
+* Hazard: without breakpoints a run steps on its step cap's grid, and a stop or a source's corner on that grid can leave
+* a step under delmin, which aborts the run, so every deck with this LO ends half a step off the grid (14.004 ns, not
+* 14) and puts its other sources' corners off it too.
 .param sharpness = 4.2
 blo_i_p lo_i_p_source 0 v = {vdd} * (0.5 + 0.5 * tanh(sharpness * sin(2 * pi * (time + period / 8) / period)))
 blo_i_n lo_i_n_source 0 v = {vdd} * (0.5 + 0.5 * tanh(sharpness * sin(2 * pi * (time + period / 8 - period / 2) / period)))

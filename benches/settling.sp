@@ -12,8 +12,8 @@ trilevel_tx settling: all six envelope steps at 522.24 MHz, static phase
 .include lo.spice
 .include baseband.spice
 .include signals.spice
-* levels 0, 0.25 and 0.5 held for the targets, then one symbol each of 0.25 0 0.5 0 0.25 0.5 from 39 ns
-.param hold = 12n
+* levels 0, 0.25 and 0.5 held for the targets, then one symbol each of 0.25 0 0.5 0 0.25 0.5 from 43 ns
+.param hold = 14n
 .param start = {14n + 2 * hold + 1n}
 venv env_source 0 pwl(0 0 {14n - 50p} 0 {14n + 50p} 0.25 {14n + hold - 50p} 0.25 {14n + hold + 50p} 0.5
 + {start - 50p} 0.5 {start + 50p} 0.25
@@ -32,7 +32,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)
-tran 2p 53.002n 0 4p
+tran 2p 57.002n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)

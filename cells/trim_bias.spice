@@ -75,7 +75,7 @@ xpfollower follower_bias follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=
 * The lift current is 1.35 core currents less one threshold diode current, which is about 1.2 times higher at ss_hot
 * than at ss_cold against 1.7 for the core alone, so the cd gate's base sits in the same window at both.
 xpshare share mirror vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xnshare_subtract share threshold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnshare_subtract share threshold vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ a copy of the threshold diode
 xnshare share share vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ about 24 uA
 xnlift lift_bias share vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 80 uA, half the d2s lift
 xplift lift_bias lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=260 l=1 ad=75.4 as=75.4 pd=520.58 ps=520.58  $ the lift's density, a quarter of the follower sources'

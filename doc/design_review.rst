@@ -317,3 +317,108 @@ decks:
      - low
      - The boost is held by its own RC timer for about 25 ns at tt and 35 ns at ss_hot.
      - Row startup.
+
+Review of the envelope path
+---------------------------
+
+A clean run measured where settling and dc_test_agreement came from (cases F11 to F15), and one reviewer checked the
+proposed next step by hand (H1 to H5), both recorded in the design review of the architecture, section Review of the
+corners and model work. The rebuilt gate network, D2S lift and bias benches then went to one fresh reviewer with only
+the specification and the changed plan, who worked cases J1 to J5 by hand and with one-device decks. Each row gives
+the run or row that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F11
+     - abtrim's RF runs read the biases 7 to 10 ns after an operating point with the LO stopped.
+     - high
+     - The LO runs from time zero with a quad switch on each side at the operating point, and every RF-mode reading
+       waits until tap_cs, tap_cd, lift_bias, gate_cd and the driver's bias_out stop moving (trilevel_tx/bias.py);
+       a bench whose biases still move fails.
+     - Rows test_bias_shift, carrier_leakage, sideband, settling; the benches print bias_drift_of_limit.
+   * - F12
+     - The driver's gate tank sat near 2.1 GHz with a loaded Q near 4, so settling read 1.70 ns at ss_cold.
+     - high
+     - The gate is fed through 46 ohm of res_high_po and 3 pF, and the coil (3.9 nH) centres the tank on the carrier
+       at a loaded Q near 1.3.
+     - Rows settling and settling_corners.
+   * - F13
+     - In the DC test the lift pfet and the CS drain left saturation at the full-level static points.
+     - high
+     - The lift pfet at 520/1, a quarter of the old density, on a bias node of its own, with its current flattened
+       over corners; the CD divider recompensated.
+     - Rows d2s_static_margin, d2s_lift_margin and dc_test_agreement.
+   * - F14
+     - The trim moves RF A/B and the DC test's A/B by different amounts, and neither reaches 1 at ff_cold.
+     - high
+     - Not fixed: no trimmed D2S element was found that fits the headroom (J2).
+     - Rows trim_span, trim_step, trim_monotonic, ab_trim_error, trim_code_inside; pending.
+   * - F15
+     - The D2S current at code 8 spreads widely over mismatch, and its row had no samples.
+     - medium
+     - The threshold diode and its subtract mirror at nine times the area; the row now has five samples at every
+       corner, from an operating point (d2s_bias).
+     - Row d2s_current; pending.
+   * - H1
+     - A gate Q set by the D2S's output resistance makes the gain rise with level, unseen by the DC test.
+     - high
+     - The series resistor sets the Q; the D2S sees 376 to 392 ohm at 2.6 GHz.
+     - Scratch AC of the driver at four corners; rows settling_corners and dc_test_agreement.
+   * - H2
+     - An LO-level knob is invisible to the DC test.
+     - high
+     - Not used.
+     - None needed.
+   * - H3
+     - The quad has no LO DC bias to set.
+     - high
+     - Not used.
+     - None needed.
+   * - H4
+     - A load on the D2S output cannot make the static steps follow the RF ones.
+     - high
+     - No load added; the static excursion's damage is removed at the lift (F13).
+     - Row dc_test_agreement.
+   * - H5
+     - A fixed 40 ns settle is short at ss_cold and ss_hot.
+     - medium
+     - Readings wait on the biases themselves (F11).
+     - As F11.
+   * - J1
+     - A resistor lift cannot reach the CD gate's base: with the up_n leg at 1/3 the gate cannot rise above 2/3 of
+       vdda (1.08 V at 1.62 V) while 16 mA in the CD device needs 1.17 V at ss_hot.
+     - high
+     - The lift stays a pfet current, made to hold its current down to 0.25 V of source-drain voltage. A resistor
+       lift at a 0.27 divider met the headroom but lost 0.5 to 0.9 dB at the D2S output and left ab_dc_error at
+       0.070 at ss_hot (design notes, d2s).
+     - Rows d2s_static_margin and d2s_lift_margin.
+   * - J2
+     - A fixed resistor in the CD source gives the code almost no lever: a span of 0.003 to 0.014 against 0.12.
+     - high
+     - Not built. Measured: 2 ohm gave spans of 0.07 to 0.10 at ss_hot but 0.02 to 0.03 at ff_cold and 42 mV of
+       headroom; a code-switched resistor carrying the stack current needs headroom the static points cannot spare.
+     - Row trim_span; pending.
+   * - J3
+     - A 0.1 mV rule over instantaneous values cannot pass under the carrier's ripple.
+     - medium
+     - Each node is averaged over five carrier periods before the comparison 5 ns apart; tested on a ramp under a
+       carrier.
+     - tests/test_bias.py.
+   * - J4
+     - The series resistor shorted settles faster, so it is no planted fault for settling.
+     - medium
+     - The planted fault draws the resistor at a tenth of its width, about 0.4 kohm, which raises the gate Q.
+     - Fault narrow_gate_feed, caught by settling_corners.
+   * - J5
+     - Power at tt depends on the level and the code.
+     - medium
+     - The power row is read on the chain bench, whose three-level stream runs at code 8; the other codes are
+       not run for power.
+     - Row power.

@@ -28,8 +28,17 @@ def test_drift_keeps_its_sign():
 
 def test_settled_returns_the_worst_node():
     data = record(4e3)
-    # the last node ramps five times as fast as the first
-    assert bias.settled(data, 30e-9, bias.QUIET) == pytest.approx(5 * 4e3 * 5e-9, rel=0.02)
+    # the last node ramps five times as fast as the first, to 0.1 mV in 5 ns, a fifth of its limit
+    assert bias.settled(data, 30e-9, 0.5e-3) == pytest.approx(0.2, rel=0.02)
+
+
+def test_settled_weighs_each_node_by_its_limit():
+    data = record(4e3, nodes=bias.NODES[:2])
+    # the second node moves twice as far, but has four times the room
+    limits = {bias.NODES[0]: 0.1e-3, bias.NODES[1]: 0.4e-3}
+    assert bias.settled(data, 30e-9, limits, bias.NODES[:2]) == pytest.approx(0.2, rel=0.02)
+    with pytest.raises(bias.Unsettled, match="tap_cs"):
+        bias.settled(data, 30e-9, {bias.NODES[0]: 0.01e-3, bias.NODES[1]: 1}, bias.NODES[:2])
 
 
 def test_settled_in_both_orders():
@@ -37,8 +46,8 @@ def test_settled_in_both_orders():
     one = {"time": fast["time"], bias.NODES[0]: fast[bias.NODES[0]], bias.NODES[1]: slow[bias.NODES[1]]}
     other = {"time": fast["time"], bias.NODES[0]: slow[bias.NODES[1]], bias.NODES[1]: fast[bias.NODES[0]]}
     nodes = bias.NODES[:2]
-    assert bias.settled(one, 30e-9, 1, nodes) == pytest.approx(bias.settled(other, 30e-9, 1, nodes))
-    assert bias.settled(one, 30e-9, 1, nodes) == pytest.approx(5e-5, rel=0.02)
+    assert bias.settled(one, 30e-9, 1e-3, nodes) == pytest.approx(bias.settled(other, 30e-9, 1e-3, nodes))
+    assert bias.settled(one, 30e-9, 1e-3, nodes) == pytest.approx(0.05, rel=0.02)
 
 
 def test_a_moving_bias_fails():

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 
 from . import bias, dctest, phasor, timing, waveform
-from .deck import carrier_run, simulate
+from .deck import RF_STEP, carrier_run, simulate
 from .deck import preamble as shared_preamble
 from .post import CARRIER, PHASES, SWITCH_ON, say
 
@@ -20,6 +20,9 @@ TO_QUADRANT_2 = 4
 TO_RF_MODE = 5
 HOLD_CODE = 12e-9
 HOLD_LEVEL = 12e-9
+# code 8 in quadrant 0 holds longer, since test_bias_shift reads its biases there: the string follows the supply's IR
+# drop through the replica loop and still moved 0.18 mV in 5 ns at ss_cold 24 ns after a code change
+BIAS_HOLD = 20e-9
 SAMPLE = 1e-9
 EDGE = 100e-12
 LO_EDGE = 40e-12
@@ -27,7 +30,7 @@ LO_EDGE = 40e-12
 # rf run: from an operating point with the LO running, each code settles at env = 0 and each level is held, so every
 # reading waits for the biases (bias.settled)
 RF_SETTLE = 14e-9
-RF_HOLD = 6e-9
+RF_HOLD = 12e-9
 RF_WINDOW = 3e-9
 
 class Timeline:
@@ -103,7 +106,7 @@ def dc_test():
         for code in range(16):
             for bit, value in code_bits(code).items():
                 line.set(bit, value)
-            line.wait(HOLD_CODE)
+            line.wait(HOLD_CODE + (BIAS_HOLD if (quadrant, code) == (0, UNTRIMMED) else 0))
             for level in LEVELS:
                 line.set("env", level)
                 line.wait(HOLD_LEVEL)
@@ -167,6 +170,9 @@ def rf_test(codes):
     """RF mode, one run: each code settles at env = 0, then env is held at 0.25 and 0.5 V; phasors at the D2S output
     and at rf_out, and the biases at env = 0 of the first code."""
     line = Timeline(env=0, **code_bits(codes[0]))
+    # Keep every corner of the env and trim sources off the step cap's grid, as deck.carrier_run does for the stop:
+    # with the corners on it the run aborted at the edges of 26 and 90 ns at tt, ss_hot and ff_cold.
+    line.wait(RF_STEP / 4)
     reads = {}
     for index, code in enumerate(codes):
         for bit, value in code_bits(code).items():
@@ -188,7 +194,8 @@ def rf_test(codes):
               f"wrdata {name}.txt v(rf_out) v(xdut.d2s_out) {' '.join(SAVED)}", ".endc"]
     data = waveform.read(simulate(name, lines), ["time", "v(rf_out)", "v(xdut.d2s_out)", *SAVED])
     first = reads[codes[0], 0.0]
-    drift = max(bias.settled(data, at, bias.STILL if at == first else bias.QUIET) for at in reads.values())
+    bias.settled(data, first, bias.STILL, BIASES)
+    drift = max(bias.settled(data, at, bias.QUIET) for at in reads.values())
     results = {}
     for code in codes:
         ends = [reads[code, level] for level in LEVELS]
@@ -234,8 +241,8 @@ def main():
     say("test_bias_shift_mv", 1e3 * max(shifts.values()))
     for name, shift in shifts.items():
         say("shift_" + name.removeprefix("v(xdut.").rstrip(")").replace(".", "_") + "_mv", 1e3 * shift)
-    say("dc_bias_drift_mv", 1e3 * dc_drift)
-    say("rf_bias_drift_mv", 1e3 * rf_drift)
+    say("dc_reading_drift_mv", 1e3 * dc_drift)
+    say("rf_bias_drift_of_limit", rf_drift)
     say("iq_gap_ps", 1e12 * gap)
 
 

@@ -141,11 +141,11 @@ def leakage():
     zero = phasor.level(data["time"], data["v(rf_out)"], CARRIER, LEAKAGE_STEP - LEVEL_WINDOW, LEAKAGE_STEP)
     full = phasor.level(data["time"], data["v(rf_out)"], CARRIER, LEAKAGE_END - LEVEL_WINDOW, LEAKAGE_END)
     say("leakage_dbc", 20 * numpy.log10(abs(zero) / abs(full)))
-    say("bias_drift_mv", 1e3 * drift)
+    say("bias_drift_of_limit", drift)
 
 
 # settling: the three levels held for the targets, then one symbol each of SETTLING_LEVELS from SETTLING_START
-SETTLING_HOLD = 12e-9
+SETTLING_HOLD = 14e-9
 SETTLING_TARGETS = {0: 14e-9, 0.25: 14e-9 + SETTLING_HOLD, 0.5: 14e-9 + 2 * SETTLING_HOLD}
 SETTLING_START = 14e-9 + 2 * SETTLING_HOLD + 1e-9
 SETTLING_LEVELS = [0.25, 0, 0.5, 0, 0.25, 0.5]
@@ -170,7 +170,7 @@ def settle():
         worst, previous = max(worst, delay), level
     say("settle_ns", 1e9 * worst)
     say("unsettled_steps", unsettled)
-    say("bias_drift_mv", 1e3 * drift)
+    say("bias_drift_of_limit", drift)
 
 
 def startup():

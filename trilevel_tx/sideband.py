@@ -30,7 +30,7 @@ def main():
     say("sideband_order", order)
     say("carrier_full_dbc", 20 * numpy.log10(abs(tones[0]) / abs(tones[1])))
     say("wanted_dbm", phasor.dbm(abs(tones[1])))
-    say("bias_drift_mv", 1e3 * drift)
+    say("bias_drift_of_limit", drift)
 
     # the model's sideband from the block run at the same corner and sample
     phases, psi, delay = blocks.phase_transfer()
