@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 
 from . import bias, dctest, phasor, timing, waveform
-from .deck import RF_STEP, carrier_run, simulate
+from .deck import carrier_run, simulate
 from .deck import preamble as shared_preamble
 from .post import CARRIER, PHASES, SWITCH_ON, say
 
@@ -20,9 +20,13 @@ TO_QUADRANT_2 = 4
 TO_RF_MODE = 5
 HOLD_CODE = 12e-9
 HOLD_LEVEL = 12e-9
-# code 8 in quadrant 0 holds longer, since test_bias_shift reads its biases there: the string follows the supply's IR
-# drop through the replica loop and still moved 0.18 mV in 5 ns at ss_cold 24 ns after a code change
-BIAS_HOLD = 20e-9
+# Read a level once test_out moves under 0.5 mV in its last ns: the CS divider's pole (about 4 ns) then leaves about
+# 2 mV of a 70 to 140 mV step. With 4 ns holds the steps still moved 1.2 to 1.9 mV a ns at ss_hot and A/B_dc read
+# 0.017 low.
+READING_DRIFT = 0.5e-3
+# test_bias_shift reads the biases after a hold of its own at code 8 and env = 0 before the exit: the string follows
+# the supply's IR drop through the replica loop and still moved 0.18 mV in 5 ns at ss_cold 24 ns after a code change
+BIAS_HOLD = 32e-9
 SAMPLE = 1e-9
 EDGE = 100e-12
 LO_EDGE = 40e-12
@@ -30,6 +34,9 @@ LO_EDGE = 40e-12
 # rf run: from an operating point with the LO running, each code settles at env = 0 and each level is held, so every
 # reading waits for the biases (bias.settled)
 RF_SETTLE = 14e-9
+# A code change moves tap_cs about 6 mV a code and the D2S current with it, so after one the wait grows by 1 ns a
+# code: 22 ns after a change of 15 codes left bias_out moving 0.58 mV in 5 ns at ss_hot.
+RF_SETTLE_PER_CODE = 1e-9
 RF_HOLD = 12e-9
 RF_WINDOW = 3e-9
 
@@ -71,6 +78,16 @@ class Timeline:
     def pwl(self, name):
         return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in self.points[name]) + ")"
 
+    def smooth(self, name):
+        """The timeline as a B-source expression of tanh steps, 80% of each edge from 10% to 90%, with no breakpoints."""
+        points = self.points[name]
+        terms = [f"{points[0][1]:.6g}"]
+        for (start, before), (stop, after) in zip(points, points[1:]):
+            if after != before:
+                width = 0.8 * (stop - start) / (2 * numpy.arctanh(0.8))
+                terms.append(f"{after - before:.6g} * (0.5 + 0.5 * tanh((time - {(start + stop) / 2:.6g}) / {width:.4g}))")
+        return " + ".join(terms)
+
 
 def code_bits(code):
     return {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
@@ -106,7 +123,7 @@ def dc_test():
         for code in range(16):
             for bit, value in code_bits(code).items():
                 line.set(bit, value)
-            line.wait(HOLD_CODE + (BIAS_HOLD if (quadrant, code) == (0, UNTRIMMED) else 0))
+            line.wait(HOLD_CODE)
             for level in LEVELS:
                 line.set("env", level)
                 line.wait(HOLD_LEVEL)
@@ -122,6 +139,8 @@ def dc_test():
     sweep(2)
     for bit, value in code_bits(UNTRIMMED).items():
         line.set(bit, value)
+    line.wait(BIAS_HOLD)
+    bias_sample = line.now
     pulses(TO_RF_MODE)
     line.set("test", 0)
     line.wait(1e-9)
@@ -141,11 +160,13 @@ def dc_test():
               f"wrdata dc.txt v(test_out) {' '.join(PHASES)} {' '.join(SAVED)}", ".endc"]
     data = waveform.read(simulate("dc", lines), ["time", "v(test_out)", *PHASES, *SAVED])
     reading = {key: mean(data, "v(test_out)", at - SAMPLE, at) for key, at in samples.items()}
-    at = samples[0, UNTRIMMED, 0.0]
-    bias.settled(data, at, bias.STILL, BIASES)
-    biases = {name: mean(data, name, at - SAMPLE, at) for name in BIASES}
+    bias.settled(data, bias_sample, bias.STILL, BIASES)
+    biases = {name: mean(data, name, bias_sample - SAMPLE, bias_sample) for name in BIASES}
     drift = max(abs(mean(data, "v(test_out)", at - SAMPLE, at) - mean(data, "v(test_out)", at - 2 * SAMPLE, at - SAMPLE))
                 for at in samples.values())
+    if drift > READING_DRIFT:
+        raise bias.Unsettled(f"test_out moved {1e3 * drift:.3f} mV in the last ns of a level, more than "
+                             f"{1e3 * READING_DRIFT:g} mV")
     gap = min(timing.gaps(data["time"], data[one], data[other], SWITCH_ON).min()
               for one, other in ((PHASES[0], PHASES[1]), (PHASES[2], PHASES[3])))
     return reading, biases, gap, drift
@@ -170,14 +191,11 @@ def rf_test(codes):
     """RF mode, one run: each code settles at env = 0, then env is held at 0.25 and 0.5 V; phasors at the D2S output
     and at rf_out, and the biases at env = 0 of the first code."""
     line = Timeline(env=0, **code_bits(codes[0]))
-    # Keep every corner of the env and trim sources off the step cap's grid, as deck.carrier_run does for the stop:
-    # with the corners on it the run aborted at the edges of 26 and 90 ns at tt, ss_hot and ff_cold.
-    line.wait(RF_STEP / 4)
     reads = {}
     for index, code in enumerate(codes):
         for bit, value in code_bits(code).items():
             line.set(bit, value)
-        line.wait(RF_SETTLE)
+        line.wait(RF_SETTLE + (abs(code - codes[index - 1]) * RF_SETTLE_PER_CODE if index else 0))
         reads[code, 0.0] = line.now
         for level in LEVELS[1:]:
             line.set("env", level)
@@ -187,8 +205,10 @@ def rf_test(codes):
     stop = line.now
     name = "rf" + "_".join(str(code) for code in codes)
     lines = preamble(f"abtrim: RF levels at codes {', '.join(str(code) for code in codes)}", "held")
-    lines += [f'.include "{Path.cwd()}/benches/lo.spice"', f"venv env_source 0 {line.pwl('env')}", "vtest test_en 0 0",
-              *[f"vtrim{bit} trim{bit} 0 {scaled(line.pwl(f'trim{bit}'), '{vdda}')}" for bit in range(4)],
+    # Shape env and the trim pins as tanh steps, as the LO: with pwl corners a run aborted on "timestep too small" at
+    # the 26 ns edge at every corner, and moving the corners off the step cap's grid did not help.
+    lines += [f'.include "{Path.cwd()}/benches/lo.spice"', f"benv env_source 0 v = {line.smooth('env')}", "vtest test_en 0 0",
+              *[f"btrim{bit} trim{bit} 0 v = {{vdda}} * ({line.smooth(f'trim{bit}')})" for bit in range(4)],
               ".control", "set num_threads=1", f"save v(rf_out) v(xdut.d2s_out) {' '.join(SAVED)}",
               carrier_run(stop), "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt v(rf_out) v(xdut.d2s_out) {' '.join(SAVED)}", ".endc"]

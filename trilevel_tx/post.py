@@ -131,7 +131,7 @@ def chain():
 
 # leakage: env at zero until the step to full level, each read in the 3 ns before its end once the biases are quiet
 LEAKAGE_STEP = 14e-9
-LEAKAGE_END = 30e-9
+LEAKAGE_END = 34e-9
 LEVEL_WINDOW = 3e-9
 
 

@@ -134,9 +134,27 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Kit trap.** nfet_01v8 at w=0.42 and l=20 fails parameter checking at ss (Pclm is not positive), and l=30 has no model bin. Fix: two l=8 devices in series.
 
+## d2s, second pass
+
+**The DC test's static points left saturation.** In the DC test the stack goes from 4 to 16 mA at full level in quadrant 0, and in quadrant 2 gate_cd climbs e/3 towards the lift pfet (260/2, Vdsat about 0.234 V at ss_hot), which lost 1.6% of its current at 0.25 V. Fix: the lift at 520/1, a quarter of the density for the same gate area, holding its current within 1% down to 0.25 V at ss_hot, on a lift_bias of its own whose current (1.35 core currents less a threshold-diode current) spreads 1.2 times from ss_cold to ss_hot against 1.7 for the core alone, so gate_cd's base sits in the window both static points need; the CD divider's lower MIM at 0.74 pF, since the wider lift adds 0.25 pF of drain. At code 8 the smallest Vds - Vdsat of the CS and CD devices at the two static points is 0.077 V (ss_cold) and the lift's margin 0.126 V (ss_hot) (d2s_tb, scratch run; rows d2s_static_margin and d2s_lift_margin). In the static deck at ss_hot the CD side now reads 0.98 of linear against 0.90.
+
+**A resistor lift cannot reach the CD gate's base.** With the up_n leg at ratio k, a divider whose other legs return to vdda or below holds the CD gate under (1 - k) of vdda, 1.08 V at 1.62 V for k = 1/3, while 16 mA in the CD device needs 1.17 V at ss_hot (its Vgs is 0.90 to 0.92 V there with body effect). At k = 0.27 (a 2.7 kohm lift from vdda) the margins were met, but the D2S output at full level fell 0.5 to 0.9 dB and ab_dc_error stayed at 0.070 at ss_hot (abtrim, scratch branch). Not kept.
+
+**The CS side compresses in both modes.** At code 8 the CS side reads 0.864 of linear at ff_cold with 0.18 V of margin, and moving the base 80 mV changes it by about 0.02, so it is the device's own law at 16 to 27 mA, not headroom, and the RF run sees it too. It is why A/B in both modes sits near 0.94 at ff_cold.
+
+**The DC test read its steps moving.** With 4 ns holds the CS-side steps still moved 1.2 to 1.9 mV a ns at ss_hot when read, and A/B_dc read 0.017 below the static operating point. Cause: the CS divider is not compensated at every corner, since the CS gate's share of the lower capacitance follows the process while the MIMs follow the capacitor corner (RF against DC ratio 0.361 against 0.342 at ss_hot, 0.320 against 0.344 at ff_cold), and its pole is about 4 ns. Fix: 12 ns holds, and the bench fails a level whose reading moved more than 0.5 mV in its last ns (0.29 mV at worst, ss_hot).
+
+**No trim lever shared by both modes.** Over the 16 codes A/B in the DC test moves 0.014 at ss_cold, 0.015 at tt, 0.024 at ss_hot and 0.0075 the other way at ff_cold, against a span of 0.12 wanted. Tried: a fixed 2 ohm res_high_po between the CD source and the output raised A/B in both modes alike (+0.055 RF and +0.06 DC at ff_cold, +0.015 and +0.019 at ss_hot) and gave spans of 0.072 (DC) and 0.100 (RF) at ss_hot but 0.022 and 0.027 at ff_cold, for 42 mV of headroom that takes ss_cold under the 50 mV margin; 4 ohm reached 0.122 at ss_hot only by pushing the CS device into triode at code 15. A code-switched resistor would carry the stack current through its switches and needs the same headroom. Not kept; trim_span stays pending.
+
+## trim_bias, third pass
+
+**The D2S current spread widely over mismatch.** Five samples at each corner gave 0.74 to 6.94 mA at code 8 (d2s_bias), from the 0.42/0.15 threshold diode and its subtract mirror: the replica current is four core currents less four diode currents, so the mirror's error is multiplied. Three attempts, with the row d2s_current_mismatch still pending: the diode and the mirror at 4.2/1.5 (100 times the area) took the spread down to 0.19 to 0.39 mA of sigma, but the long device lost the short-channel threshold spread that cancelled the resistor corner, so the nominal current spread 1.30 times over corners (3.16 to 4.17 mA; 3.50 to 4.64 with the resistor retuned); three 0.42/0.15 devices in series, three times in parallel, kept the corner spread at 1.18 but their mismatch gave 0.43 to 1.02 mA of sigma; 1.26/0.45 with the resistor at l = 56 gave 3.28 to 4.89 mA over the 20 samples, one outside (kept). With the lift share added afterwards the 20 samples spread 2.99 to 5.14 mA, five outside; scaling the share's mirrors 16 times in area, taking the lift from the core instead, or doubling the replica stack each left the spread within 0.1 mA of that, so its cause is not found.
+
+**Lift node slow to start.** The lift node carries the 520/1 lift and its replica, and with the old kick it took about 25 ns to fall, so the core wobbled and the biases settled in 57 ns at ss_cold. Fix: a kick of w = 8. bias_startup reads 40.8 ns at ss_cold (47.9 before), still over 30 ns.
+
 ## driver, second pass
 
-**Slow start of the gate feed.** The first cut's driver took 100 to 200 ns to reach its bias: 14 kohm into 4 pF at the coil return, and a reference that stalled for 20 ns near its start point while it carried that charge. Fix: the gate feed hangs on an output leg of its own, a copy of the reference branch, so the loop never carries the load; a timer of 33 kohm into 1 pF holds a leg four times stronger in parallel for about 25 ns at tt (35 ns at ss_hot), and the isolation resistor is 0.5 kohm. The coil return is within 1% by 50 ns at every corner (scratch deck of the driver alone). The pfet switch opens one inverter before the nfet switch; the other order dumped the boost current into the plain leg and kicked bias_out 0.3 V high at ss_hot.
+**Slow start of the gate feed.** The first cut's driver took 100 to 200 ns to reach its bias: 14 kohm into 4 pF at the coil return, and a reference that stalled for 20 ns near its start point while it carried that charge. Fix: the gate feed hangs on an output leg of its own, a copy of the reference branch, so the loop never carries the load; a timer of 33 kohm into 1 pF holds a leg four times stronger in parallel for about 25 ns at tt (35 ns at ss_hot), and the isolation resistor, drawn for 0.5 kohm, is about 0.88 kohm in the kit. The coil return is within 1% by 50 ns at every corner (scratch deck of the driver alone). The pfet switch opens one inverter before the nfet switch; the other order dumped the boost current into the plain leg and kicked bias_out 0.3 V high at ss_hot.
 
 **A half-size output leg sat 17 mV high.** A 2.35 um diode fed by a 30 um pfet sat above the 4.7 um reference through the narrow-width effect, and the stage drew 1.3 mA more at tt. Fix: the leg is a full copy of the reference branch.
 
@@ -151,6 +169,28 @@ Each entry is a failure met while designing, with its cause and the fix that was
 **Wider short device at 7 to 10 mA.** At 450 um and l=0.15 the gain change fell to 0.04 to 0.10 dB at tt and ss_hot, but ff_cold compressed by 0.33 to 0.36 dB at 3.8 to 4.1 dBm whatever the current (15.6 mA gave 0.35 dB), and ss_cold, where the constant-gm reference gives half of tt's current, expanded by 0.21 to 0.40 dB. At l=0.3 and 450 to 600 um the stage stayed linear (0.02 to 0.07 dB) but full level at ss_hot fell to -2.8 and -4.3 dBm on driver_tb; a 1 pF input capacitor gave the gain back and the compression with it (0.15 to 0.33 dB). Not kept. Cause, for the power row: the stage's linearity is set at the corner with the highest output, ff_cold, where full level sits about 6 dB above ss_hot's; the first cut's 15 mA there keeps 0.11 dB. A driver of 8 to 9 mA, which 65 mW needs, would need that spread cut to about 3 dB. The row power stays pending at 78.0 mW.
 
 **Wide main device at 10.4 mA, with the halved quad.** The attempt at l=0.3 and 450 um (output leg 10 um, 4.6 nH gate coil) had stayed linear but left full level at ss_hot at -2.8 dBm on driver_tb. With the quad halved, the chain gives 1.4 dB more at every corner, and the same driver reads -1.50 dBm at ss_hot and 1.15 at tt in the chain (scratch run at the 4 ps step; -1.52 and 1.14 in the whole run of 722b92a at 8 ps), a gain change of at most 0.085 dB (abtrim), compression at +3.81 dBm at ss_hot and 10.4 mA at tt against 14.6. Kept. The old driver with the halved quad would have seen 0.18 to 0.20 dB of gain change at ss_cold and ff_cold on driver_tb, where the full level had risen.
+
+## driver, third pass
+
+**Envelope steps rang in the gate tank.** Settling read 1.70 ns at ss_cold: the gate tank sat near 2.1 GHz with a loaded Q near 4, and the gate overshot 16 to 24% at each step. Fix: the D2S feeds the gate through a 46 ohm res_high_po and a 3 pF MIM, and a 3.9 nH coil centres the tank on the carrier. The series resistor sets a loaded Q near 1.3; the D2S's 15 to 25 ohm is the smaller share of it, and the D2S sees 376 to 392 ohm at 2.6 GHz (scratch AC at four corners). Gate over D2S output is 0.87 to 0.885 at the carrier, against 0.83, so full level is kept. Settling reads 0.75 to 0.91 ns at the four corners (settling bench, scratch runs before the bench waited on its biases).
+
+**The gate bias moved with the D2S output's DC at ff_cold.** The first cut, with the coil return as it was, settled in 0.83 to 0.93 ns at tt, ss_cold and ss_hot but 1.91 ns at ff_cold with two steps unsettled. The D2S output's DC fell from 0.59 to 0.41 V over 10 ns after the operating point, and through 3 pF the gate bias dipped 37 mV and recovered through about 1.4 kohm (the isolation resistor and the 10 um diode), so the gain rose 8% after the bench had read its targets. The isolation resistor alone at 150 or 240 ohm left 8.7 to 9.8% at 1.2 ns, because bias_out itself moved; a twice stronger leg left 4.7%. Fix: a 150 ohm return from an output leg four times stronger (2.6%), at the same stage current.
+
+**A quarter of the carrier on the coil return.** With the 150 ohm return the 4 pF MIM left the coil return at -11.6 dB against the gate, lost in the resistor: full level at ss_hot fell to -1.84 dBm and compression to +3.41 dBm. Fix: 8 pF, with the coil at 3.9 nH, which gave about 0.2 dB back (-1.65 dBm and +3.50 dBm, scratch runs).
+
+**Not kept.** The stage current 6% higher moved the gain change at ff_cold (driver_tb) from 0.150 to 0.146 dB for 1.1 mW.
+
+**Settling budget.** Phasor error as a fraction of the step 1.2 ns after each edge at ss_cold (scratch copy of the settling bench saving each stage's node):
+
+| Node | 0.5 to 0.25 | 0.25 to 0 | 0 to 0.5 | 0.5 to 0 | 0 to 0.25 | 0.25 to 0.5 |
+|---|---|---|---|---|---|---|
+| up_p | 0.018 | 0.259 | 0.002 | 0.130 | 0.017 | 0.002 |
+| up_n | 0.015 | 0.209 | 0.004 | 0.106 | 0.011 | 0.007 |
+| d2s_out | 0.004 | 0.033 | 0.004 | 0.018 | 0.003 | 0.009 |
+| gate | 0.005 | 0.026 | 0.003 | 0.014 | 0.003 | 0.006 |
+| rf_out | 0.040 | 0.038 | 0.013 | 0.022 | 0.006 | 0.009 |
+
+With the old gate network the gate read 0.088 to 0.166 and rf_out 0.102 to 0.178. The quad's outputs read large on steps to zero because their carrier there is only the LO feedthrough, a small step in absolute terms; the D2S output, which sums both sides, stays under 0.033.
 
 ## sequencer
 
@@ -186,6 +226,10 @@ Causes: the bridges' events force time points at every lo_i_p crossing and back 
 The figures moved for two reasons, and each move beyond a tenth of its row's margin is one of them (clean-clone CI of 2fcaf07 against that of 722b92a). The LO's shape moved the phase run: in scratch copies of the model bench's phase run at tt, the model's sideband went from -38.76 to -39.26 dBc with the tanh LO, and to -39.14 dBc with the same trapezoid written as an expression with no breakpoints, whose corners fall between time points, so about half a dB of that figure depends on how the LO's edges are resolved. The chain's worst sideband at each corner moved by at most 0.24 dB, so model_agreement moved by up to 0.5 dB (ss_cold 0.66 to 0.93, ss_hot 1.22 to 0.98, ff_cold 0.94 to 1.41 dB); limiter_output_level at ss_cold went from 0.937 to 0.928 of vdd; limiter_tb changed in both ways, which were not separated there. The held pins removed a start-up state: in co-simulation the logic's outputs are low at the operating point, so every RF-mode bench started with run and force_n low, the LO path stopped and forced, and trim_bias's taps 32 and 80 mV above their running values at tt (abtrim's RF run at code 0, `signoff sim` of b2c98c0 and of this change); they then crept back over tens of nanoseconds, and the benches that read early in the run read them moving. abtrim's RF runs read 10 to 22 ns after the start: at tt test_bias_shift is now 0.06 mV (3.95 before), RF A/B at code 8 0.984 (0.990), the trimmed A/B 1.007 (1.018) and driver_gain_change 0.10 dB (0.003). The leakage bench, which reads the zero-level carrier 5 to 8 ns after the start, moved most at ss_hot (-45.5 to -43.1 dBc); which of the two causes moved it was not separated.
 
 Tried on scratch decks and not kept: device bypass (15% less time, 0.56 mV on rf_out's 0.38 V, and it skips device evaluations in every bench); `set xtrtol=7` in the DC test, which gave that run 45% less time and the same readings within 0.07 mV, but iq_gap_test fell from 9.07 to 8.74 ps at tt, near a tenth of its 4.1 ps margin at ff_cold, where it was not run; abstol 1e-9 and vntol 1e-5, which left the Newton iterations within 1%. The clean-clone CI of 2fcaf07 cost 139.3 minutes of one core for the three configurations with their faults (tools/bench_times.py; sideband 67.8, abtrim 17.8, where the DC test in co-simulation is now the longest run) and took 20.7 minutes on 8 cores; pinned to 2 cores it took 56.4 minutes (114.5 minutes of one core) with identical figures.
+
+**RF-mode benches read moving biases.** The benches started from an operating point with every LO pin low, so the quad was open and up_p and up_n floated to the D2S gates; when the LO started, the biases moved for 30 to 40 ns at ss_hot and ff_cold (gate_cd 33 and 43 mV in the first 8 ns). abtrim's RF runs read at 10 to 22 ns, leakage at 5 to 8 ns and the settling bench its targets from 1.8 ns. Fix: the LO starts an eighth of a period in, with lo_i_p and lo_q_n high, so the operating point has a quad switch on each side (the biases then move under 0.1 mV in 5 ns by 14 ns at every corner, scratch runs), and every RF-mode reading waits on the biases themselves (trilevel_tx/bias.py): tap_cs, tap_cd, lift_bias, gate_cd and the driver's bias_out, each averaged over five carrier periods and compared with the same average 5 ns earlier. A bias compared with the DC test must move under 0.1 mV; a level read for A/B under 0.5 mV on tap_cs, lift_bias and bias_out and under 1 and 3 mV on tap_cd and gate_cd, since after a level step gate_cd creeps with a time constant near 9 ns at ss_cold (the CD divider and the replica loop following the supply's IR drop) and reaches the carrier only through the D2S output's DC. Shown against a longer settle: with 36 ns holds in place of 12 the settling bench's A/B moved under 0.001 at tt, ss_cold and ss_hot (0.9630 and 0.9636 at ss_cold). The benches now hold each level 12 to 20 ns (settling 14, leakage 20 at full level, abtrim 12 a level and 22 after a code change), and print how close the biases came to their limits (bias_drift_of_limit).
+
+**RF runs aborted at an envelope edge.** With env and the trim pins as pwl sources, abtrim's one-run RF bench aborted on "timestep too small" at the 26 ns edge at every corner, with the corners on the step cap's grid or 2 ps off it; the same deck at a 4 ps cap, or with that edge at 20 ns, ran. Fix: abtrim's RF sources are tanh steps, as the LO, with no breakpoints.
 
 ## chain model
 
