@@ -80,7 +80,7 @@ and the part stands on the pending list (``signoff/pending``).
        no headroom at ss_cold.
      - high
      - A pfet current lifts the CD divider node; the replica's gate path has the same divider.
-     - Row d2s_lift_headroom (trim_bias_tb, four corners).
+     - Rows d2s_static_margin and d2s_lift_margin (d2s_tb, four corners), which replaced d2s_lift_headroom.
    * - S3
      - A shunt Lp-Cp at the drain and a series Ls-Cs to the load cannot make the drain swing less than the load,
        so at +6 dBm the cascode enters triode at ss_hot.
@@ -363,9 +363,9 @@ the run or row that covers it:
    * - F15
      - The D2S current at code 8 spreads widely over mismatch, and its row had no samples.
      - medium
-     - The threshold diode and its subtract mirror at nine times the area; the row now has five samples at every
+     - The threshold diode and its subtract mirror at nine times the area; a row with five samples at every
        corner, from an operating point (d2s_bias).
-     - Row d2s_current; pending.
+     - Rows d2s_current (four corners) and d2s_current_mismatch (five samples each); the second pending.
    * - H1
      - A gate Q set by the D2S's output resistance makes the gain rise with level, unseen by the DC test.
      - high

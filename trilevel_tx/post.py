@@ -93,7 +93,7 @@ def lo_buffer(name, start, rf=True):
         say("phase_duty", min(phase_duty(data["time"], data[phase], start) for phase in phases))
 
 
-def limiter_tb(start=6e-9):
+def limiter_tb(start=8e-9):
     names = ["v(vdd)", "v(xdut.cmos_p)", "v(xdut.cmos_n)", "v(lo_p)", "v(lo_n)"]
     data = waveform.read(folder() / "limiter_tb.txt", ["time", *names])
     window = data["time"] >= start

@@ -6,14 +6,15 @@ from . import bias, blocks, model, phasor, spectrum, waveform
 from .deck import carrier_run, preamble, simulate
 from .post import CARRIER, RATE, say
 
-# the chain settles for 20 ns, then one period of the 10 MHz rotation; the window waits for the biases (bias.settled)
-START = 20e-9
-STOP = 120e-9
+# the chain settles for 24 ns, then one period of the 10 MHz rotation; the window waits for the biases (bias.settled),
+# and at 20 ns bias_out still moved 0.55 mV in 5 ns in one sample at ss_cold
+START = 24e-9
+STOP = 124e-9
 ORDERS = range(-7, 9)
 
 
 def chain():
-    lines = preamble("trilevel_tx sideband: full envelope, phase rotating at 10 MHz, 20 ns then a 100 ns window", "held")
+    lines = preamble("trilevel_tx sideband: full envelope, phase rotating at 10 MHz, 24 ns then a 100 ns window", "held")
     lines += [f".param rate = {RATE:g} phase = 0", f'.include "{Path.cwd()}/benches/baseband.spice"',
               f'.include "{Path.cwd()}/benches/lo.spice"', "venv env_source 0 0.5", *blocks.code_8(),
               ".control", "set num_threads=1", f"save v(rf_out) {' '.join(bias.NODES)}", carrier_run(STOP + 0.2e-9),

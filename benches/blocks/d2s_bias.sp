@@ -1,4 +1,5 @@
-d2s current at code 8: operating point of trim_bias, d2s, test_tap and driver at env 0
+d2s current at code 8, and the stack's headroom at the dc test's full-level static points: operating points of
++ trim_bias, d2s, test_tap and driver
 .include ../../cells/d2s.spice
 .include ../../cells/trim_bias.spice
 .include ../../cells/test_tap.spice
@@ -13,12 +14,13 @@ vground vssa 0 0
 * ammeter on the d2s
 vmeter_d2s vdda d2s_supply 0
 
-* static quadrant from the limiter's output resistance, envelope 0 from 50 ohm
-vlo_p lo_p_source 0 {vdd}
-vlo_n lo_n_source 0 0
+* static quadrant from the limiter's output resistance, envelope from 50 ohm
+.param quadrant0=1 env_static=0
+vlo_p lo_p_source 0 {quadrant0 * vdd}
+vlo_n lo_n_source 0 {(1 - quadrant0) * vdd}
 rlo_p lo_p_source lo_p 10
 rlo_n lo_n_source lo_n 10
-venv env_source 0 0
+venv env_source 0 {env_static}
 renv env_source env 50
 
 * code 8 and rf mode from 50 ohm
@@ -37,8 +39,38 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
+
+* current at env 0
 op
 let d2s_ma = 1000 * i(vmeter_d2s)
 print d2s_ma
+
+* headroom at the full-level static points
+* Each point checks that the quad is held the right way, so a failed operating point stops the run instead of
+* leaving the last point's device values in place.
+alterparam env_static=0.5
+reset
+op
+if v(up_p) - v(up_n) < 0.3
+  echo quadrant 0 static point missing
+  quit 1
+end
+let cs_margin_0 = @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vdsat]
+let cd_margin_0 = @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vdsat]
+alterparam quadrant0=0
+reset
+op
+if v(up_n) - v(up_p) < 0.3
+  echo quadrant 2 static point missing
+  quit 1
+end
+let cs_margin_2 = @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vdsat]
+let cd_margin_2 = @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vdsat]
+let lift_margin_v = abs(@m.xdut.xlift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlift.msky130_fd_pr__pfet_01v8[vdsat])
+let cs_margin_0 = op2.cs_margin_0
+let cd_margin_0 = op2.cd_margin_0
+compose margins values $&cs_margin_0 $&cd_margin_0 $&cs_margin_2 $&cd_margin_2
+let static_margin_v = vecmin(margins)
+print cs_margin_0 cd_margin_0 cs_margin_2 cd_margin_2 static_margin_v lift_margin_v
 .endc
 .end

@@ -21,8 +21,7 @@ rlo_p lo_p_source lo_p 10
 rlo_n lo_n_source lo_n 10
 
 * envelope 0, 0.25, 0.5 V from 50 ohm
-.param env_static=0
-venv env_source 0 dc {env_static} ac 1 pwl(0 0 8n 0 8.1n 0.25 16n 0.25 16.1n 0.5)
+venv env_source 0 dc 0 ac 1 pwl(0 0 8n 0 8.1n 0.25 16n 0.25 16.1n 0.5)
 renv env_source env 50
 
 * trim code from 50 ohm, rf mode
@@ -74,36 +73,6 @@ let gain_match_dc_pct = 100 * (gain_cd_dc / gain_cs_dc - 1)
 let gain_match_rf_pct = 100 * (gain_cd_rf / gain_cs_rf - 1)
 print ratio_cs_dc ratio_cs_rf ratio_cd_dc ratio_cd_rf gain_match_dc_pct gain_match_rf_pct
 alterparam lo_static=0
-
-* headroom at the dc test's full-level static points
-* Each point checks that the quad is held the right way, so a failed operating point stops the run instead of
-* leaving the last point's device values in place.
-alterparam env_static=0.5
-alterparam lo_static=1
-reset
-op
-if v(up_p) - v(up_n) < 0.3
-  echo quadrant 0 static point missing
-  quit 1
-end
-let cs_margin_0 = @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vdsat]
-let cd_margin_0 = @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vdsat]
-alterparam lo_static=0
-reset
-op
-if v(up_n) - v(up_p) < 0.3
-  echo quadrant 2 static point missing
-  quit 1
-end
-let cs_margin_2 = @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcs.msky130_fd_pr__nfet_01v8[vdsat]
-let cd_margin_2 = @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcd.msky130_fd_pr__nfet_01v8[vdsat]
-let lift_margin_v = abs(@m.xdut.xlift.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlift.msky130_fd_pr__pfet_01v8[vdsat])
-let cs_margin_0 = op3.cs_margin_0
-let cd_margin_0 = op3.cd_margin_0
-compose margins values $&cs_margin_0 $&cd_margin_0 $&cs_margin_2 $&cd_margin_2
-let static_margin_v = vecmin(margins)
-print cs_margin_0 cd_margin_0 cs_margin_2 cd_margin_2 static_margin_v lift_margin_v
-alterparam env_static=0
 
 * levels and a/b at codes 0, 8 and 15
 foreach code 0 8 15

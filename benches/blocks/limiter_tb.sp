@@ -48,8 +48,8 @@ xdivider_n up_n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .control
 set num_threads=1
 save v(vdd) v(xdut.cmos_p) v(xdut.cmos_n) v(lo_p) v(lo_n) vmeter#branch
-tran 2p 12.002n 0 4p
-meas tran limiter_current avg vmeter#branch from=6n to=12n
+tran 2p 14.002n 0 4p
+meas tran limiter_current avg vmeter#branch from=8n to=14n
 let limiter_current_ma = 1000 * limiter_current
 print limiter_current_ma
 set wr_singlescale

@@ -14,7 +14,10 @@ filters the four-quadrant staircase before the limiter, whose zero crossings the
 than the quadrant edges. The limiter is DC-coupled so that the DC test passes static quadrants through it. An NMOS
 quad multiplies the rail-to-rail carrier by the envelope, with a 50 ohm dummy on its other input. A D2S of a
 common-source and a common-drain nfet, fed through compensated 1/3 dividers, turns the quad's differential output
-into one node that drives a class-AB cascode driver with a band-pass load. trim_bias sets the D2S bias from a
+into one node that drives a class-AB cascode driver with a band-pass load. A pfet current lifts the CD gate above
+2/3 of vdda, and holds its current at the DC test's static points, where the CD gate climbs e/3. The driver's gate is
+fed through a 46 ohm res_high_po and a 3 pF MIM and tuned to the carrier by a shunt coil, so the series resistor sets
+the gate tank's loaded Q near 1.3 and each envelope step settles without ringing. trim_bias sets the D2S bias from a
 sixteen-tap string hung on a replica of the common-source device.
 
 | Block | Content | Supply |
@@ -23,9 +26,9 @@ sixteen-tap string hung on a replica of the common-source device.
 | phase_modulator | eight two-switch branches, three-pole MIM ladder filter; drawn, common-centroid | passive |
 | limiter | level-shifting input network, five resistor-loaded nfet stages with cross resistors, a self-biased CMOS stage, taper with a cross-coupled pair | vdd |
 | upmixer | four nfet_01v8 switches of 140 um, 50 ohm res_high_po dummy; drawn, common-centroid | passive |
-| d2s | compensated R-C dividers, CS and CD nfets stacked at one node, pfet lift of the CD gate | vdda |
-| trim_bias | string of 16 taps hung on a 1/60 replica of the whole CS-CD stack, referenced to constant gm less a Vgs/R share, nfet tree | vdda |
-| driver | constant-gm reference with an output leg of its own and a timed start-up boost, shunt-tuned gate, class-AB CS with cascode, band-pass load | vdda |
+| d2s | compensated R-C dividers, CS and CD nfets stacked at one node, 520/1 pfet lift of the CD gate | vdda |
+| trim_bias | string of 16 taps hung on a 1/60 replica of the whole CS-CD stack, referenced to constant gm less a Vgs/R share, nfet tree; the lift's bias on a node of its own | vdda |
+| driver | constant-gm reference with an output leg of its own and a timed start-up boost, gate fed through 46 ohm and 3 pF and shunt-tuned to the carrier, class-AB CS with cascode, band-pass load | vdda |
 | test_tap | transmission gate from the D2S output to test_out, present in both modes | vdda |
 | sequencer | SystemVerilog, clock-gated step counter, sky130_fd_sc_hd | vdd |
 
@@ -86,7 +89,9 @@ closed at (Sequencer logic, below). The tester procedure is:
 
 1. Stop the LO, set φ = 45 degrees and raise test_en.
 2. Pulse lo_i_p three times to reach quadrant 0.
-3. At each trim code, read test_out at env = 0, 0.25 and 0.5 V.
+3. At each trim code, read test_out at env = 0, 0.25 and 0.5 V, each at least 12 ns after the level is applied. The
+   D2S's CS divider settles with a pole near 4 ns, and a reading taken 4 ns after the step reads A/B_dc about 0.017
+   low at ss_hot.
 4. Pulse lo_i_p four times to reach quadrant 2 and read the same points.
 5. Form D(e) = V(test_out, quadrant 0, e) - V(test_out, quadrant 2, e) and A/B_dc = (D(0.5) - D(0.25)) / (D(0.25) - D(0)) for each code, and keep the code whose A/B_dc lies nearest 1.
 6. Pulse lo_i_p five times to return to RF mode, then lower test_en.
