@@ -22,7 +22,7 @@ vtest test_en 0 0
 .control
 set num_threads=1
 save v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)
-tran 2p 34.004n 0 8p
+tran 2p 24.004n 0 8p
 set wr_singlescale
 set wr_vecnames
 wrdata leakage.txt v(rf_out) v(xdut.tap_cs) v(xdut.tap_cd) v(xdut.lift_bias) v(xdut.xd2s.gate_cd) v(xdut.xdriver.bias_out)

@@ -51,21 +51,21 @@ xshift vdda shift_gate tap15 vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5
 xpsink sink_gate mirror vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsink_diode sink_gate sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnsink tap0 sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ 40 uA at low density, saturated with tap0 at 0.2 V
-xs0 tap1 tap0 vssa sky130_fd_pr__res_high_po w=3 l=0.5  $ about 160 ohm, 6 mV a step at 40 uA, so a step moves the d2s current about 6%
-xs1 tap2 tap1 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs2 tap3 tap2 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs3 tap4 tap3 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs4 tap5 tap4 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs5 tap6 tap5 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs6 tap7 tap6 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs7 tap8 tap7 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs8 tap9 tap8 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs9 tap10 tap9 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs10 tap11 tap10 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs11 tap12 tap11 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs12 tap13 tap12 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs13 tap14 tap13 vssa sky130_fd_pr__res_high_po w=3 l=0.5
-xs14 tap15 tap14 vssa sky130_fd_pr__res_high_po w=3 l=0.5
+xs0 tap1 tap0 vssa sky130_fd_pr__res_high_po w=5 l=0.5  $ about 96 ohm, 4 mV a step at 40 uA, so a step moves the d2s current about 4% and rf a/b at ss_hot about 0.003
+xs1 tap2 tap1 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs2 tap3 tap2 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs3 tap4 tap3 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs4 tap5 tap4 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs5 tap6 tap5 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs6 tap7 tap6 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs7 tap8 tap7 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs8 tap9 tap8 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs9 tap10 tap9 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs10 tap11 tap10 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs11 tap12 tap11 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs12 tap13 tap12 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs13 tap14 tap13 vssa sky130_fd_pr__res_high_po w=5 l=0.5
+xs14 tap15 tap14 vssa sky130_fd_pr__res_high_po w=5 l=0.5
 
 * follower bias
 xnfollower follower_bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=10.2 l=0.5 ad=2.96 as=2.96 pd=21.98 ps=21.98  $ 150 uA, so the follower node settles in a few ns after power-up

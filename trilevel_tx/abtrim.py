@@ -18,7 +18,10 @@ PULSE = 2e-9
 TO_QUADRANT_0 = 3
 TO_QUADRANT_2 = 4
 TO_RF_MODE = 5
-HOLD_CODE = 12e-9
+HOLD_CODE = 4e-9
+# Each quadrant's first code waits longer: after the quadrant changes, the RF biases take tens of ns, and with 4 ns
+# code 0 read A/B_dc 0.012 higher at ss_hot than with 12.
+ENTRY_HOLD = 28e-9
 HOLD_LEVEL = 12e-9
 # Read a level once test_out moves under 0.5 mV in its last ns: the CS divider's pole (about 4 ns) then leaves about
 # 2 mV of a 70 to 140 mV step. With 4 ns holds the steps still moved 1.2 to 1.9 mV a ns at ss_hot and A/B_dc read
@@ -131,11 +134,12 @@ def dc_test():
             line.set("env", 0)
 
     pulses(TO_QUADRANT_0)
+    line.wait(ENTRY_HOLD)
     sweep(0)
-    pulses(TO_QUADRANT_2)
     for bit, value in code_bits(0).items():
         line.set(bit, value)
-    line.wait(HOLD_CODE)
+    pulses(TO_QUADRANT_2)
+    line.wait(ENTRY_HOLD)
     sweep(2)
     for bit, value in code_bits(UNTRIMMED).items():
         line.set(bit, value)

@@ -21,6 +21,10 @@ STILL = 0.1e-3
 QUIET = {"v(xdut.tap_cs)": 0.5e-3, "v(xdut.tap_cd)": 1e-3, "v(xdut.lift_bias)": 0.5e-3, "v(xdut.xd2s.gate_cd)": 3e-3,
          "v(xdut.xdriver.bias_out)": 0.5e-3}
 
+# A level that only scales a ratio in dB (leakage's full level) may wait for five times that: with 12 ns holds the
+# settling bench's full level read 0.25% above its value 36 ns in at ss_cold, and 1% is 0.09 dB.
+REFERENCE = {node: 5 * limit for node, limit in QUIET.items()}
+
 
 class Unsettled(ValueError):
     """A bias was still moving when a figure was read."""

@@ -131,13 +131,13 @@ def chain():
 
 # leakage: env at zero until the step to full level, each read in the 3 ns before its end once the biases are quiet
 LEAKAGE_STEP = 14e-9
-LEAKAGE_END = 34e-9
+LEAKAGE_END = 24e-9
 LEVEL_WINDOW = 3e-9
 
 
 def leakage():
     data = waveform.read(folder() / "leakage.txt", ["time", "v(rf_out)", *bias.NODES])
-    drift = max(bias.settled(data, at, bias.QUIET) for at in (LEAKAGE_STEP, LEAKAGE_END))
+    drift = max(bias.settled(data, LEAKAGE_STEP, bias.QUIET), bias.settled(data, LEAKAGE_END, bias.REFERENCE))
     zero = phasor.level(data["time"], data["v(rf_out)"], CARRIER, LEAKAGE_STEP - LEVEL_WINDOW, LEAKAGE_STEP)
     full = phasor.level(data["time"], data["v(rf_out)"], CARRIER, LEAKAGE_END - LEVEL_WINDOW, LEAKAGE_END)
     say("leakage_dbc", 20 * numpy.log10(abs(zero) / abs(full)))

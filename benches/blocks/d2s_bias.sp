@@ -1,5 +1,5 @@
-d2s current at code 8, and the stack's headroom at the dc test's full-level static points: operating points of
-+ trim_bias, d2s, test_tap and driver
+d2s current at code 8 and the end codes, and the stack's headroom at the dc test's full-level static points:
++ operating points of trim_bias, d2s, test_tap and driver
 .include ../../cells/d2s.spice
 .include ../../cells/trim_bias.spice
 .include ../../cells/test_tap.spice
@@ -23,15 +23,21 @@ rlo_n lo_n_source lo_n 10
 venv env_source 0 {env_static}
 renv env_source env 50
 
-* code 8 and rf mode from 50 ohm
-vtrim3 trim3_source 0 {vdda}
-vtrim_low trim_low 0 0
-vtest test_en 0 0
+* trim code and rf mode from 50 ohm
+.param code3=1 code2=0 code1=0 code0=0
+vtrim3 trim3_source 0 {code3 * vdda}
+vtrim2 trim2_source 0 {code2 * vdda}
+vtrim1 trim1_source 0 {code1 * vdda}
+vtrim0 trim0_source 0 {code0 * vdda}
 rtrim3 trim3_source trim3 50
+rtrim2 trim2_source trim2 50
+rtrim1 trim1_source trim1 50
+rtrim0 trim0_source trim0 50
+vtest test_en 0 0
 
 * chain
 xquad lo_p lo_n env up_p up_n vssa upmixer
-xbias trim3 trim_low trim_low trim_low tap_cs tap_cd lift_bias vdda vssa trim_bias
+xbias trim3 trim2 trim1 trim0 tap_cs tap_cd lift_bias vdda vssa trim_bias
 xdut up_p up_n tap_cs tap_cd lift_bias out d2s_supply vssa d2s
 xtap out test_out test_en vdda vssa test_tap
 xdriver out rf_out vdda vssa driver
@@ -72,5 +78,22 @@ let cd_margin_0 = op2.cd_margin_0
 compose margins values $&cs_margin_0 $&cd_margin_0 $&cs_margin_2 $&cd_margin_2
 let static_margin_v = vecmin(margins)
 print cs_margin_0 cd_margin_0 cs_margin_2 cd_margin_2 static_margin_v lift_margin_v
+
+* current at the end codes, env 0
+alterparam env_static=0
+alterparam quadrant0=1
+alterparam code3=0
+reset
+op
+let d2s_0_ma = 1000 * i(vmeter_d2s)
+alterparam code3=1
+alterparam code2=1
+alterparam code1=1
+alterparam code0=1
+reset
+op
+let d2s_15_ma = 1000 * i(vmeter_d2s)
+let d2s_0_ma = op4.d2s_0_ma
+print d2s_0_ma d2s_15_ma
 .endc
 .end

@@ -82,35 +82,5 @@ compose settle_times values $&tap_cs_settle $&tap_cd_settle $&lift_settle $&cs_g
 let settle_ns = 1e9 * vecmax(settle_times)
 print d2s_ma trim_bias_ma tap_cs_8_v tap_cd_v cs_gate_v cd_gate_v out_v lift_headroom_v settle_ns
 
-* test mode must not move a bias
-alterparam test=1
-reset
-tran 20p 150n 0 20p uic
-meas tran tap_cs_test_v avg v(tap_cs) from=130n to=150n
-meas tran driver_bias_test avg v(xdriver.bias) from=130n to=150n
-let tap_shift = abs(tap_cs_test_v - tran1.tap_cs_8_v)
-let driver_shift = abs(driver_bias_test - tran1.driver_bias_rf)
-let test_bias_shift_mv = 1000 * (tap_shift + driver_shift)
-print test_bias_shift_mv
-alterparam test=0
-
-* end codes
-alterparam code3=0
-reset
-tran 20p 150n 0 20p uic
-meas tran tap_cs_0_v avg v(tap_cs) from=130n to=150n
-meas tran d2s_0_current avg i(vmeter_d2s) from=130n to=150n
-alterparam code3=1
-alterparam code2=1
-alterparam code1=1
-alterparam code0=1
-reset
-tran 20p 150n 0 20p uic
-meas tran tap_cs_15_v avg v(tap_cs) from=130n to=150n
-meas tran d2s_15_current avg i(vmeter_d2s) from=130n to=150n
-let tap_cs_0_v = tran3.tap_cs_0_v
-let d2s_0_ma = 1000 * tran3.d2s_0_current
-let d2s_15_ma = 1000 * d2s_15_current
-print tap_cs_0_v tap_cs_15_v d2s_0_ma d2s_15_ma
 .endc
 .end

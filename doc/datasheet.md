@@ -64,6 +64,26 @@ With test_en low the sequencer is held in reset, its outputs leave the LO path o
 four LO phases reach the modulator through the non-overlap stage, so the members of a complementary pair never
 conduct together. The output carrier follows the baseband phase φ, at LO + f for a phase rotating at f.
 
+Each envelope step settles to within 10% at rf_out in 0.71 to 0.87 ns over the four corners (settling bench). The
+driver's gate tank is centred on the carrier at a loaded Q near 1.3, so it adds a single real pole ahead of the
+output network (Q 2.5). The budget below gives each stage's phasor error as a fraction of the step 1.2 ns after each
+of the bench's six steps at ss_cold (a scratch copy of the settling bench that saves each stage's node, before the
+bench waited on its biases):
+
+| Node | 0.5 to 0.25 | 0.25 to 0 | 0 to 0.5 | 0.5 to 0 | 0 to 0.25 | 0.25 to 0.5 |
+|---|---|---|---|---|---|---|
+| up_p | 0.018 | 0.259 | 0.002 | 0.130 | 0.017 | 0.002 |
+| up_n | 0.015 | 0.209 | 0.004 | 0.106 | 0.011 | 0.007 |
+| d2s_out | 0.004 | 0.033 | 0.004 | 0.018 | 0.003 | 0.009 |
+| driver gate | 0.005 | 0.026 | 0.003 | 0.014 | 0.003 | 0.006 |
+| rf_out | 0.040 | 0.038 | 0.013 | 0.022 | 0.006 | 0.009 |
+
+On a step to zero each quad output carries only the LO feedthrough, so a small absolute error is a large fraction;
+the D2S output, which sums both sides, stays under 0.033. A level step also moves the envelope's common mode on both
+quad outputs, and the D2S's CD gate follows it with a tail near 9 ns at ss_cold that reaches the carrier only
+through the D2S output's DC: the benches read each level once the RF biases move less than their stated limits
+(trilevel_tx/bias.py), and with 36 ns holds in place of 12 the settling bench's A/B moved under 0.001.
+
 ## DC test mode
 
 The tester sets φ = 45 degrees so that every quadrant is non-zero, stops the LO, and raises test_en. Each rising
