@@ -353,7 +353,8 @@ the run or row that covers it:
      - In the DC test the lift pfet and the CS drain left saturation at the full-level static points.
      - high
      - The lift pfet at 520/1, a quarter of the old density, on a bias node of its own, with its current flattened
-       over corners; the CD divider recompensated.
+       over corners; the CD divider recompensated; the DC test's levels held 12 ns; the trim string's step narrowed,
+       since RF A/B alone rises towards code 0, where the search ends (design notes, d2s).
      - Rows d2s_static_margin, d2s_lift_margin and dc_test_agreement.
    * - F14
      - The trim moves RF A/B and the DC test's A/B by different amounts, and neither reaches 1 at ff_cold.

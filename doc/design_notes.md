@@ -142,9 +142,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **The CS side compresses in both modes.** At code 8 the CS side reads 0.864 of linear at ff_cold with 0.18 V of margin, and moving the base 80 mV changes it by about 0.02, so it is the device's own law at 16 to 27 mA, not headroom, and the RF run sees it too. It is why A/B in both modes sits near 0.94 at ff_cold.
 
-**The DC test read its steps moving.** With 4 ns holds the CS-side steps still moved 1.2 to 1.9 mV a ns at ss_hot when read, and A/B_dc read 0.017 below the static operating point. Cause: the CS divider is not compensated at every corner, since the CS gate's share of the lower capacitance follows the process while the MIMs follow the capacitor corner (RF against DC ratio 0.361 against 0.342 at ss_hot, 0.320 against 0.344 at ff_cold), and its pole is about 4 ns. Fix: 12 ns holds, and the bench fails a level whose reading moved more than 0.5 mV in its last ns (0.36 mV at worst, ss_cold); the hold after a code change is 4 ns, since the zero level that follows it holds another 12.
+**The DC test read its steps moving.** With 4 ns holds the CS-side steps still moved 1.2 to 1.9 mV a ns at ss_hot when read, and A/B_dc read 0.017 below the static operating point. Cause: the CS divider is not compensated at every corner, since the CS gate's share of the lower capacitance follows the process while the MIMs follow the capacitor corner (RF against DC ratio 0.361 against 0.342 at ss_hot, 0.320 against 0.344 at ff_cold), and its pole is about 4 ns. Fix: 12 ns holds, and the bench fails a level whose reading moved more than 0.5 mV in its last ns (0.38 mV at worst, ss_cold); the hold after a code change is 4 ns, since the zero level that follows it holds another 12, but each quadrant's first code waits 28 ns, because after the quadrant changes the biases take tens of ns: code 0 at ss_hot read A/B_dc 0.979 with 4 ns there, 0.967 with 12 and 0.965 with 28.
 
 **No trim lever shared by both modes.** Over the 16 codes A/B in the DC test moves 0.014 at ss_cold, 0.015 at tt, 0.024 at ss_hot and 0.0075 the other way at ff_cold, against a span of 0.12 wanted. Tried: a fixed 2 ohm res_high_po between the CD source and the output raised A/B in both modes alike (+0.055 RF and +0.06 DC at ff_cold, +0.015 and +0.019 at ss_hot) and gave spans of 0.072 (DC) and 0.100 (RF) at ss_hot but 0.022 and 0.027 at ff_cold, for 42 mV of headroom that takes ss_cold under the 50 mV margin; 4 ohm reached 0.122 at ss_hot only by pushing the CS device into triode at code 15. A code-switched resistor would carry the stack current through its switches and needs the same headroom. Not kept; trim_span stays pending.
+
+**DC test and RF mode 0.051 apart at ss_hot, code 0.** With every reading settled, A/B in the DC test at ss_hot rises from 0.952 at code 8 to 0.965 at code 0, where the search ends, while RF A/B rises from 0.977 to 1.016, so dc_test_agreement read 0.051 (abtrim, `signoff sim` of the change). RF A/B rises about 0.0048 a code towards code 0 against 0.0016 in the DC test, because the D2S's output resistance, which the driver's gate network loads at about 300 ohm in RF mode only, grows as the code lowers the stack's current (2.1 mA at code 0 at ss_hot). Fix: the string's step at 96 ohm in place of 160, so the codes span 2.6 to 4.6 mA at ss_hot; dc_test_agreement reads 0.016 to 0.037 over the corners (abtrim, `signoff sim`), and the trim's span, which was already short, falls further (trim_span).
 
 ## trim_bias, third pass
 
