@@ -22,40 +22,41 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 2fcaf07 on 2026-12-21 (HOME empty, CI=true, exit 0): 20.7 minutes
-on 8 idle cores and 56.4 minutes pinned to 2 cores (`taskset -c 0,1`), with identical figures. Its `signoff run` of
-the three configurations, faults included, cost 139.3 minutes of one core on 8 cores and 114.5 on 2, by
-`tools/bench_times.py`, which the run prints at its end. It ends SIGNOFF OPEN for trilevel_tx and the upmixer and
-SIGNOFF PASS for the phase_modulator. Rows marked "extracted core" ran with the drawn phase_modulator and upmixer
-from their Magic extraction (fingers merged) and every other block as its schematic; rows marked "schematic" ran on
-benches without the core; "model" rows are figures of the chain model from block runs on the extracted core; "RTL"
-and "sky130hd flow" rows are the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that
-corner's five fixed-seed mismatch samples where the row has them. Benches that never raise test_en hold the
-sequencer's pins at its reset levels; the chain bench and the DC test run its logic in co-simulation, and the chain
-shows the outputs at those levels (sequencer_static). Rows marked pending stand in `signoff/pending` with their
-figures and reasons: dc_test_agreement, settling, env_switch_resistance, test_bias_shift, trim_code_inside and
-bias_startup (design notes). The rows that moved by more than a tenth of their margin since the run of 722b92a
-(abtrim's RF figures, model_agreement, carrier_leakage at ss_hot and limiter_output_level at ss_cold) moved with
-the LO's edge shape or the sequencer's start state, as the design notes show. The commit after it changed only
-documents, plots and the wording of the pending list.
+Figures from the clean-clone `.ci/run` of commit 51f4c1d on 2026-12-21 (HOME empty, CI=true, exit 0): 17.1
+minutes on 8 idle cores, whose whole `signoff run` of the three configurations, faults included, cost 112.9 minutes
+of one core by `tools/bench_times.py`, which the run prints at its end (139.3 for 2fcaf07, whose run took 20.7
+minutes). It ends SIGNOFF OPEN for trilevel_tx and the upmixer and SIGNOFF PASS for the phase_modulator. Since that run of
+2fcaf07 the driver's gate network, the D2S's lift and the trim string were rebuilt and the benches learned to wait on
+their biases, so settling, dc_test_agreement and test_bias_shift are now met and most RF figures moved (design
+notes). Rows marked
+"extracted core" ran with the drawn phase_modulator, the drawn upmixer or both from their Magic extraction (fingers
+merged) and every other block as its schematic; "schematic" rows ran on benches with neither; "model" rows are
+figures of the chain model from block runs on the extracted core; "RTL" and "sky130hd flow" rows are the
+sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's five fixed-seed mismatch
+samples where the row has them. Every RF-mode figure is read once the RF biases (tap_cs, tap_cd, lift_bias, the D2S's
+CD gate and the driver's bias_out) move less than stated limits (trilevel_tx/bias.py), and a bench whose biases still
+move fails. Benches that never raise test_en hold the sequencer's pins at its reset levels; the chain bench and the
+DC test run its logic in co-simulation, and the chain shows the outputs at those levels (sequencer_static). Rows
+marked pending stand in `signoff/pending` with their figures and reasons: env_switch_resistance, trim_span,
+trim_monotonic, ab_trim_error, trim_code_inside, d2s_current_mismatch and bias_startup (design notes).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.189 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.189 | -1.337 | -1.521 | 2.889 | extracted core | met |
-| power | ≤ 70 | mW | 64.86 |  |  |  | extracted core | met |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.007 | 0.9641 | 1.006 | 0.9459 | extracted core | met |
-| ab_untrimmed | reported |  | 0.9838 | 0.9416 | 0.9635 | 0.9478 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.02722 | 0.02845 | 0.07658 | 0.008292 | extracted core | pending |
-| sideband | ≤ -28 | dBc | -39.2 | -29.05 | -32.44 | -33.22 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -45.13 | -40.92 | -43.09 | -39.44 | extracted core | met |
-| settling | ≤ 1.2 | ns |  | 1.7 |  |  | extracted core | pending |
-| compression | ≥ 3 | dBm |  |  | 3.812 |  | extracted core | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 3.812 |  | extracted core | stretch |
+| full_level_typical | ≥ -3 | dBm | 1.566 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.566 | -1.126 | -1.524 | 3.842 | extracted core | met |
+| power | ≤ 70 | mW | 65.92 |  |  |  | extracted core | met |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 0.9865 | 0.9584 | 0.9972 | 0.9229 | extracted core | met |
+| ab_untrimmed | reported |  | 0.9756 | 0.9491 | 0.9762 | 0.9234 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.01628 | 0.02008 | 0.03689 | 0.02013 | extracted core | met |
+| sideband | ≤ -28 | dBc | -39.61 | -29 | -32.48 | -33.53 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -45.23 | -42.38 | -43.65 | -39.46 | extracted core | met |
+| settling | ≤ 1.2 | ns |  | 0.868 |  |  | extracted core | met |
+| compression | ≥ 3 | dBm |  |  | 3.679 |  | schematic | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 3.679 |  | schematic | stretch |
 | limiter_stability | ≥ 45 | deg | 83.73 | 111.5 | 82.84 | 91.8 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| model_agreement | ≤ 2 | dB | 0.4692 | 0.9315 | 0.9834 | 1.412 | extracted core | met |
-| evm | ≤ 4 | % | 2.078 | 2.731 | 2.163 | 2.907 | model | stretch |
+| model_agreement | ≤ 2 | dB | 0.9335 | 0.1721 | 1.324 | 0.7456 | extracted core | met |
+| evm | ≤ 4 | % | 2.233 | 2.852 | 2.124 | 3.013 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
@@ -63,39 +64,46 @@ documents, plots and the wording of the pending list.
 | logic_slack_fast | ≥ 0 | ns | 0.2778 |  |  |  | sky130hd flow | met |
 | pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
 | env_switch_resistance | ≤ 10 | ohm | 9.021 | 13.82 | 17.59 | 5.064 | extracted core | pending |
-| lo_gap | ≥ 0 | ps | 5.258 | 19.76 | 13.54 | 1.879 | schematic | met |
-| lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
-| iq_gap_rf | ≥ 0 | ps | 9.047 | 23.79 | 19.5 | 4.259 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 9.067 | 20.52 | 16.97 | 4.121 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 0.06474 | 0.6364 | 6.7 | 3.011 | extracted core | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.102 | 0.02529 | 0.09018 | 0.05946 | extracted core | met |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.047 | 3.881 | 3.828 | 4.218 | schematic | met |
-| trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.916 | 1.92 | 1.948 | extracted core | met |
-| d2s_lift_headroom | ≥ 0.2 | V | 0.6004 | 0.4881 | 0.3821 | 0.8228 | schematic | met |
-| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
-| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9972 | 0.9667 | 1.021 | extracted core | met |
-| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9276 | 0.9635 | 1.023 | extracted core | met |
+| lo_gap | ≥ 0 | ps | 5.258 | 19.76 | 13.54 | 1.879 | extracted core | met |
+| lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | extracted core | met |
+| iq_gap_rf | ≥ 0 | ps | 9.106 | 23.75 | 19.65 | 4.224 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 9.142 | 20.48 | 17.26 | 4.12 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 0.03087 | 0.1385 | 0.1139 | 0.05847 | extracted core | met |
+| driver_gain_change | ≤ 0.15 | dB | 0.1184 | 0.09138 | 0.08373 | 0.1407 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.992 | 3.579 | 3.54 | 4.538 | extracted core | met |
+| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.41 | 3.091 | 3.023 | 5.179 | extracted core | pending |
+| trim_code_inside | ≥ 1 ≤ 14 |  | 1 | 1 | 0 | 15 | extracted core | pending |
+| trim_span | ≥ 0.12 |  | 0.009066 | 0.007969 | 0.01569 | 0.003614 | extracted core | pending |
+| trim_step | ≤ 0.012 |  | 0.0008136 | 0.002444 | 0.001433 | 0.001556 | extracted core | met |
+| trim_monotonic | ≤ 0 |  | 1 | 1 | 0 | 0 | extracted core | pending |
+| ab_trim_error | ≤ 0.05 |  | 0.01351 | 0.04164 | 0.002838 | 0.07711 | extracted core | pending |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.967 | 1.939 | 1.956 | 1.933 | extracted core | met |
+| d2s_static_margin | ≥ 0.05 | V | 0.1404 | 0.07733 | 0.1188 | 0.1793 | extracted core | met |
+| d2s_lift_margin | ≥ 0.05 | V | 0.3365 | 0.1768 | 0.1253 | 0.5515 | extracted core | met |
+| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
+| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9966 | 0.9664 | 1.021 | extracted core | met |
+| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9409 | 0.9654 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 24.05 | 47.91 | 28.73 | 19.51 | schematic | pending |
-| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.35 | 78.83 | schematic | met |
-| bias_reference_loop | ≤ -3 | dB | -3.996 | -4.348 | -3.938 | -4.112 | schematic | met |
-| driver_reference_loop | ≤ -3 | dB | -3.201 | -3.662 | -3.249 | -3.249 | schematic | met |
-| driver_device_voltage | ≤ 1.98 | V | 1.293 | 1.209 | 1.193 | 1.363 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 23.88 | 45.44 | 28.85 | 19.71 | extracted core | pending |
+| bias_stability | ≥ 45 | deg | 77.92 | 73.36 | 79.78 | 74.33 | extracted core | met |
+| bias_reference_loop | ≤ -3 | dB | -4.017 | -4.377 | -3.953 | -4.148 | extracted core | met |
+| driver_reference_loop | ≤ -3 | dB | -3.202 | -3.663 | -3.25 | -3.249 | extracted core | met |
+| settling_corners | ≤ 1.2 | ns | 0.84 | 0.868 | 0.864 | 0.708 | extracted core | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.281 | 1.183 | 1.16 | 1.397 | extracted core | met |
 | sequencer_static | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -39.26 | -40.08 | -47.09 | -34.3 | model | met |
+| model_sideband | ≤ -28 | dBc | -40.52 | -40.48 | -47.75 | -34.14 | model | met |
 
 The drawn core's own configurations are `signoff/phase_modulator.toml`, which ends SIGNOFF PASS, and
 `signoff/upmixer.toml`, which ends SIGNOFF OPEN: both have zero DRC errors in Magic and KLayout and an LVS match; the
 branch resistance reads 283.3 ohm at ss_hot on the extraction (met), and the env-side switch 17.6 ohm against 10,
 because the quad is halved to 140 um for the power row (pending list). The planted faults are caught: two LO routes
 swapped in one modulator branch, by LVS; two trim bits swapped in the tree, by d2s_current; a wire estimate on one
-phase typed ten times too large, by the model's own sideband row; and two Gray steps of the sequencer in the wrong
-order, by sequencer_tb.
+phase typed ten times too large, by the model's own sideband row; the driver's gate-feed resistor drawn at a tenth
+of its width, by settling; and two Gray steps of the sequencer in the wrong order, by sequencer_tb.
 
 ![Three-level output at tt](doc/chain_output.png)
 
-The chain bench at tt in the clean-clone run of commit 2fcaf07: the env source's seeded three-level stream and the
+The chain bench at tt in the clean-clone run of commit 51f4c1d: the env source's seeded three-level stream and the
 carrier at rf_out with its demodulated amplitude.
 
 ## Use

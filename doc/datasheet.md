@@ -119,11 +119,12 @@ closed at (Sequencer logic, below). The tester procedure is:
 ![A/B against trim code at tt](trim_curve.png)
 
 A/B against trim code at tt, from test_out in the DC test and from rf_out in RF mode (the trim_curve bench, which
-CI does not run, on commit 2184ad9). Over the 16 codes RF A/B falls from 1.018 to 0.975, crossing 1 between codes 4
-and 5, and DC A/B from 0.981 to 0.964. DC A/B stays below 1 at every code, so the search keeps code 0 (rows
-trim_code_inside and dc_test_agreement, both pending). The curve was drawn before the RF-mode benches started with
-the sequencer at its reset levels; in the clean-clone CI of 2fcaf07 RF A/B at tt reads 1.007 at code 0 and 0.984 at
-code 8, and DC A/B 0.980 and 0.972, so the modes stand 0.027 apart at the chosen code.
+CI does not run, `make figures` after the clean-clone CI of 51f4c1d). Over the 16 codes RF A/B falls from 0.988 to
+0.967 and DC A/B from 0.973 to 0.963, so the two modes stand 0.004 to 0.016 apart, and the code moves A/B by at most
+0.021. The D2S's push-pull stack is linear to first order whatever its bias, so the code, which sets that bias, has
+almost no lever on A/B in either mode; the search keeps code 1 at tt and ss_cold, 0 at ss_hot and 15 at ff_cold, and
+RF A/B after the search is 0.92 to 1.00 over the corners (rows trim_span, trim_monotonic, ab_trim_error and
+trim_code_inside, pending; design notes).
 
 ## Sequencer logic
 
@@ -154,33 +155,34 @@ benches still pulse lo_i_p every 2 ns, since the sequencer's model in ngspice ha
 
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 2fcaf07 on
-2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator and upmixer from their Magic
-extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks benches
-without the core; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
+Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 51f4c1d on
+2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator, the drawn upmixer or both from
+their Magic extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks
+benches with neither; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
 "sky130hd flow" mark the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's
 five fixed-seed mismatch samples where the row has them. The benches drive each LO pin from 50 ohm with edges of
-32 ps from 10% to 90%. Benches that never raise test_en hold the sequencer's pins at its reset levels; the chain
-bench and the DC test run its logic in co-simulation, and the chain shows its outputs at those levels from 1 ns on
-(sequencer_static).
+32 ps from 10% to 90%, running from time zero. Every RF-mode figure is read once the RF biases move less than the
+limits of trilevel_tx/bias.py. Benches that never raise test_en hold the sequencer's pins at its reset levels; the
+chain bench and the DC test run its logic in co-simulation, and the chain shows its outputs at those levels from
+1 ns on (sequencer_static).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.189 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.189 | -1.337 | -1.521 | 2.889 | extracted core | met |
-| power | ≤ 70 | mW | 64.86 |  |  |  | extracted core | met |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 1.007 | 0.9641 | 1.006 | 0.9459 | extracted core | met |
-| ab_untrimmed | reported |  | 0.9838 | 0.9416 | 0.9635 | 0.9478 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.02722 | 0.02845 | 0.07658 | 0.008292 | extracted core | pending |
-| sideband | ≤ -28 | dBc | -39.2 | -29.05 | -32.44 | -33.22 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -45.13 | -40.92 | -43.09 | -39.44 | extracted core | met |
-| settling | ≤ 1.2 | ns |  | 1.7 |  |  | extracted core | pending |
-| compression | ≥ 3 | dBm |  |  | 3.812 |  | extracted core | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 3.812 |  | extracted core | stretch |
+| full_level_typical | ≥ -3 | dBm | 1.566 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.566 | -1.126 | -1.524 | 3.842 | extracted core | met |
+| power | ≤ 70 | mW | 65.92 |  |  |  | extracted core | met |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 0.9865 | 0.9584 | 0.9972 | 0.9229 | extracted core | met |
+| ab_untrimmed | reported |  | 0.9756 | 0.9491 | 0.9762 | 0.9234 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.01628 | 0.02008 | 0.03689 | 0.02013 | extracted core | met |
+| sideband | ≤ -28 | dBc | -39.61 | -29 | -32.48 | -33.53 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -45.23 | -42.38 | -43.65 | -39.46 | extracted core | met |
+| settling | ≤ 1.2 | ns |  | 0.868 |  |  | extracted core | met |
+| compression | ≥ 3 | dBm |  |  | 3.679 |  | schematic | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 3.679 |  | schematic | stretch |
 | limiter_stability | ≥ 45 | deg | 83.73 | 111.5 | 82.84 | 91.8 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| model_agreement | ≤ 2 | dB | 0.4692 | 0.9315 | 0.9834 | 1.412 | extracted core | met |
-| evm | ≤ 4 | % | 2.078 | 2.731 | 2.163 | 2.907 | model | stretch |
+| model_agreement | ≤ 2 | dB | 0.9335 | 0.1721 | 1.324 | 0.7456 | extracted core | met |
+| evm | ≤ 4 | % | 2.233 | 2.852 | 2.124 | 3.013 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
@@ -188,60 +190,67 @@ bench and the DC test run its logic in co-simulation, and the chain shows its ou
 | logic_slack_fast | ≥ 0 | ns | 0.2778 |  |  |  | sky130hd flow | met |
 | pm_switch_resistance | ≤ 300 | ohm | 138.1 | 236.9 | 283.3 | 75.45 | extracted core | met |
 | env_switch_resistance | ≤ 10 | ohm | 9.021 | 13.82 | 17.59 | 5.064 | extracted core | pending |
-| lo_gap | ≥ 0 | ps | 5.258 | 19.76 | 13.54 | 1.879 | schematic | met |
-| lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | schematic | met |
-| iq_gap_rf | ≥ 0 | ps | 9.047 | 23.79 | 19.5 | 4.259 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 9.067 | 20.52 | 16.97 | 4.121 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 0.06474 | 0.6364 | 6.7 | 3.011 | extracted core | pending |
-| driver_gain_change | ≤ 0.15 | dB | 0.102 | 0.02529 | 0.09018 | 0.05946 | extracted core | met |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 4.047 | 3.881 | 3.828 | 4.218 | schematic | met |
-| trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.971 | 1.916 | 1.92 | 1.948 | extracted core | met |
-| d2s_lift_headroom | ≥ 0.2 | V | 0.6004 | 0.4881 | 0.3821 | 0.8228 | schematic | met |
-| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
-| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9972 | 0.9667 | 1.021 | extracted core | met |
-| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9276 | 0.9635 | 1.023 | extracted core | met |
+| lo_gap | ≥ 0 | ps | 5.258 | 19.76 | 13.54 | 1.879 | extracted core | met |
+| lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | extracted core | met |
+| iq_gap_rf | ≥ 0 | ps | 9.106 | 23.75 | 19.65 | 4.224 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 9.142 | 20.48 | 17.26 | 4.12 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 0.03087 | 0.1385 | 0.1139 | 0.05847 | extracted core | met |
+| driver_gain_change | ≤ 0.15 | dB | 0.1184 | 0.09138 | 0.08373 | 0.1407 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.992 | 3.579 | 3.54 | 4.538 | extracted core | met |
+| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.41 | 3.091 | 3.023 | 5.179 | extracted core | pending |
+| trim_code_inside | ≥ 1 ≤ 14 |  | 1 | 1 | 0 | 15 | extracted core | pending |
+| trim_span | ≥ 0.12 |  | 0.009066 | 0.007969 | 0.01569 | 0.003614 | extracted core | pending |
+| trim_step | ≤ 0.012 |  | 0.0008136 | 0.002444 | 0.001433 | 0.001556 | extracted core | met |
+| trim_monotonic | ≤ 0 |  | 1 | 1 | 0 | 0 | extracted core | pending |
+| ab_trim_error | ≤ 0.05 |  | 0.01351 | 0.04164 | 0.002838 | 0.07711 | extracted core | pending |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.967 | 1.939 | 1.956 | 1.933 | extracted core | met |
+| d2s_static_margin | ≥ 0.05 | V | 0.1404 | 0.07733 | 0.1188 | 0.1793 | extracted core | met |
+| d2s_lift_margin | ≥ 0.05 | V | 0.3365 | 0.1768 | 0.1253 | 0.5515 | extracted core | met |
+| test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
+| limiter_swing | ≥ 0.9 |  | 1.019 | 0.9966 | 0.9664 | 1.021 | extracted core | met |
+| limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9409 | 0.9654 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 24.05 | 47.91 | 28.73 | 19.51 | schematic | pending |
-| bias_stability | ≥ 45 | deg | 80.39 | 72.86 | 81.35 | 78.83 | schematic | met |
-| bias_reference_loop | ≤ -3 | dB | -3.996 | -4.348 | -3.938 | -4.112 | schematic | met |
-| driver_reference_loop | ≤ -3 | dB | -3.201 | -3.662 | -3.249 | -3.249 | schematic | met |
-| driver_device_voltage | ≤ 1.98 | V | 1.293 | 1.209 | 1.193 | 1.363 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 23.88 | 45.44 | 28.85 | 19.71 | extracted core | pending |
+| bias_stability | ≥ 45 | deg | 77.92 | 73.36 | 79.78 | 74.33 | extracted core | met |
+| bias_reference_loop | ≤ -3 | dB | -4.017 | -4.377 | -3.953 | -4.148 | extracted core | met |
+| driver_reference_loop | ≤ -3 | dB | -3.202 | -3.663 | -3.25 | -3.249 | extracted core | met |
+| settling_corners | ≤ 1.2 | ns | 0.84 | 0.868 | 0.864 | 0.708 | extracted core | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.281 | 1.183 | 1.16 | 1.397 | extracted core | met |
 | sequencer_static | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -39.26 | -40.08 | -47.09 | -34.3 | model | met |
+| model_sideband | ≤ -28 | dBc | -40.52 | -40.48 | -47.75 | -34.14 | model | met |
 
 ![Output spectrum at tt](spectrum.png)
 
 The output's tones at tt, sample 1, with the phase rotating at +10 MHz at full envelope (sideband bench, clean-clone
-run of 2fcaf07). The
+run of 51f4c1d). The
 wanted tone is at LO + 10 MHz, the LO feedthrough at LO, and the sideband row judges every other tone from
 LO - 70 MHz to LO + 80 MHz.
 
 ![Compression at ss_hot](compression.png)
 
-Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench, clean-clone run of 2fcaf07), with the
+Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench, clean-clone run of 51f4c1d), with the
 1 dB compression point.
 
 ## Power
 
 The supply currents at tt, from the same run's chain bench (the stream and the rotating phase running, averaged from
 the stream's first symbol) and block benches at code 8; driver_tb, which CI does not run, ran with `signoff sim` at
-tt on commit e330634, whose cells are the same:
+tt on commit 51f4c1d:
 
 | Domain or block | Current at tt | Bench |
 |---|---|---|
 | vdd, LO domain | 16.7 mA | chain |
 | lo_buffer, with the modulator's switch-gate charge | 6.4 mA | lo_buffer_tb |
 | limiter, into the upmixer's gates and wiring | 10.7 mA | limiter_tb |
-| vdda, RF domain | 19.3 mA | chain |
-| driver | 10.4 mA | driver_tb |
+| vdda, RF domain | 19.9 mA | chain |
+| driver, with its reference and output legs | 10.9 mA | driver_tb |
 | d2s at zero envelope | 4.0 mA | trim_bias_tb |
-| trim_bias | 0.97 mA | trim_bias_tb |
+| trim_bias | 1.1 mA | trim_bias_tb |
 
 The D2S's stack current rises with the envelope's common mode, which both quad outputs carry: from 4.1 mA at zero
 to 7.0 mA at mid level and 11.4 mA at full level at tt in a scratch deck of the quad, D2S and driver (first lift
-pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 64.9 mW at tt
-against 70 mW.
+pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 65.9 mW at tt
+against 70 mW, at code 8; the trim codes span 3.0 to 5.0 mA of D2S current at tt (d2s_bias), about 3.6 mW.
 
 The quad's switches are 140 um, about half of what the plan's 10 ohm rule asks, because the quad's gates set most
 of the limiter's current. The env-side switch reads 17.6 ohm at ss_hot, and the row env_switch_resistance stands
@@ -276,81 +285,82 @@ signal transfer, half a sample of hold and d_env - d_phase, so that both paths r
 removes one complex gain and one time shift. ACLR is the worse of the 18 MHz channels at ±20 MHz against the main
 one.
 
-| Figure (model bench, clean-clone CI of 2fcaf07) | tt | ss_cold | ss_hot | ff_cold |
+| Figure (model bench, clean-clone CI of 51f4c1d) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model sideband (dBc) | -39.3 | -40.1 | -47.1 | -34.3 |
-| EVM, aligned (%) | 2.08 | 2.73 | 2.16 | 2.91 |
-| EVM, not aligned (%) | 3.50 | 3.91 | 3.51 | 4.10 |
-| ACLR at 20 MHz (dB) | -31.6 | -30.7 | -31.3 | -31.0 |
-| envelope-to-output delay d_env (ns) | 0.49 | 0.48 | 0.49 | 0.46 |
-| phase-to-output delay d_phase (ns) | 0.87 | 0.91 | 0.95 | 0.74 |
-| output noise floor (dBm/Hz, estimate) | -154.8 | -158.1 | -155.0 | -154.6 |
+| model sideband (dBc) | -40.5 | -40.5 | -47.7 | -34.1 |
+| EVM, aligned (%) | 2.23 | 2.85 | 2.12 | 3.01 |
+| EVM, not aligned (%) | 3.67 | 4.05 | 3.55 | 4.24 |
+| ACLR at 20 MHz (dB) | -31.4 | -30.6 | -31.5 | -30.9 |
+| envelope-to-output delay d_env (ns) | 0.42 | 0.42 | 0.42 | 0.39 |
+| phase-to-output delay d_phase (ns) | 0.79 | 0.85 | 0.88 | 0.65 |
+| output noise floor (dBm/Hz, estimate) | -153.4 | -156.4 | -153.5 | -153.6 |
 
 A user's digital front end aligns the two paths by delaying the phase against the stream by d_env - d_phase plus
 its own modulator's delay. The sideband bench compares the model's sideband with the transistors' at each corner
-and sample: they agree within 0.04 to 1.41 dB over the twenty runs (row model_agreement).
+and sample: they agree within 0.03 to 1.32 dB over the twenty runs (row model_agreement).
 
 ![Chain model at tt](model_output.png)
 
 The carrier's phase error against the baseband phase from the block run at tt (model bench, clean-clone run of
-2fcaf07), with the model's Fourier fit, and the envelope path's step response.
+51f4c1d), with the model's Fourier fit, and the envelope path's step response.
 
 ## Crossings
 
 The crossings of the specification's ranges that the locked corners leave out ran once outside CI
-(`make crossings`, signoff run of benches/crossings.toml on commit 2184ad9), each block on its shortest bench:
-ss at -40 C and 1.98 V with res and cap high (ss_cold_high), ff at 125 C and 1.62 V with res and cap low
-(ff_hot_low), ss at -40 C and 1.62 V with res and cap low (ss_passives_low), and ff at -40 C and 1.98 V with res and
-cap high (ff_passives_high).
+(`make crossings`, signoff run of benches/crossings.toml after the clean-clone CI of 51f4c1d), each block on its
+shortest bench: ss at -40 C and 1.98 V with res and cap high (ss_cold_high), ff at 125 C and 1.62 V with res and cap
+low (ff_hot_low), ss at -40 C and 1.62 V with res and cap low (ss_passives_low), and ff at -40 C and 1.98 V with res
+and cap high (ff_passives_high).
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| lo_gap | ≥ 0 ps | 4.318 | 19.03 | 24.86 | 3.644 |
-| lo_phase_level | ≥ 0.9 | 1.044 | 1.031 | 1.015 | 1.041 |
-| limiter_swing | ≥ 0.9 | 1.024 | 0.9452 | 0.9784 | 1.02 |
+| lo_gap | ≥ 0 ps | 4.340 | 19.10 | 24.96 | 3.663 |
+| lo_phase_level | ≥ 0.9 | 1.044 | 1.031 | 1.016 | 1.041 |
+| limiter_swing | ≥ 0.9 | 1.024 | 0.9459 | 0.9761 | 1.020 |
 | limiter_cycles | ≤ 0 | 0 | 0 | 0 | 0 |
 | pm_switch_resistance | ≤ 300 ohm | 101.5 | 258.2 | 236.9 | 75.45 |
 | env_switch_resistance | ≤ 10 ohm | 6.777 | 16.39 | 13.82 | 5.064 |
-| d2s_current | 3.2 to 4.8 mA | 4.183 | 3.607 | 5.606 | 2.853 |
-| bias_startup | ≤ 30 ns | 28.84 | 20.48 | 28.08 | 32.18 |
-| driver_reference_loop | ≤ -3 dB | -3.633 | -3.463 | -3.44 | -3.879 |
-| compression | ≥ 3 dBm | 5.996 | 6.016 | 5.507 | 5.615 |
+| d2s_current | 3.2 to 4.8 mA | 3.817 | 4.185 | 5.141 | 3.136 |
+| bias_startup | ≤ 30 ns | 31.97 | 19.43 | 31.07 | 29.81 |
+| driver_reference_loop | ≤ -3 dB | -3.633 | -3.471 | -3.440 | -3.879 |
+| compression | ≥ 3 dBm | 5.475 | 6.317 | 5.631 | 5.797 |
 
-Every block works at every crossing. The env-side switch misses its 10 ohm rule there as at the locked corners (pending list). Two rows miss there and are listed as open design cases: the D2S current at
-code 8 spreads to 5.61 mA with ss devices and low resistors and to 2.85 mA with ff devices and high resistors, since
-the reference's constant-gm and Vgs/R shares both follow the resistor, and trim_bias takes 32.2 ns to start with ff
-devices and high resistors and capacitors. The mismatch samples run only at the four locked corners.
+Every block works at every crossing. The env-side switch misses its 10 ohm rule there as at the locked corners
+(pending list). Two rows miss there and are listed as open design cases: the D2S current at code 8 reaches 5.14 mA
+with ss devices and low resistors and 3.14 mA with ff devices and high resistors, since the reference's constant-gm
+and Vgs/R shares both follow the resistor, and trim_bias takes 32.0 and 31.1 ns to start with ss devices at -40 C
+and either resistor corner, where the 520/1 lift and its replica load lift_bias. The mismatch samples run only at the
+four locked corners.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 2fcaf07, with HOME empty, took 20.7 minutes on 8 idle cores and 56.4 minutes
-pinned to 2 cores (`taskset -c 0,1 bash .ci/run`), with identical figures. Its whole `signoff run` of the three
-configurations, faults included, cost 139.3 minutes of one core on 8 cores and 114.5 on 2, counted run by run from
-the run folders by `python3 tools/bench_times.py`, which the CI prints at its end. On 8 cores:
+The clean-clone `.ci/run` of commit 51f4c1d, with HOME empty, took 17.1 minutes on 8 idle cores (20.7 for 2fcaf07).
+Its whole `signoff run` of the three configurations, faults included, cost 112.9 minutes of one core, counted run by
+run from the run folders by `python3 tools/bench_times.py`, which the CI prints at its end:
 
 | Configuration | Part | Bench | Runs | Minutes of one core |
 |---|---|---|---|---|
-| trilevel_tx | spec | sideband | 20 | 67.8 |
-| trilevel_tx | spec | abtrim | 4 | 17.8 |
-| trilevel_tx | spec | chain | 4 | 9.3 |
-| trilevel_tx | spec | model | 4 | 6.8 |
-| trilevel_tx | spec | leakage | 20 | 6.6 |
-| trilevel_tx | spec | lo_buffer_tb | 20 | 5.6 |
-| trilevel_tx | fault heavy_phase_wire | model | 4 | 5.6 |
-| trilevel_tx | spec | startup | 4 | 4.2 |
-| trilevel_tx | spec | trim_bias_tb | 4 | 3.2 |
-| trilevel_tx | spec | sequencer_flow | 1 | 2.8 |
-| trilevel_tx | fault swapped_trim_bits | trim_bias_tb | 4 | 2.6 |
-| trilevel_tx | spec | lo_buffer_test_tb | 4 | 2.6 |
-| trilevel_tx | spec | the eight others | 23 | 3.6 |
-| trilevel_tx | fault swapped_gray_steps | sequencer_tb | 1 | 0.0 |
-| trilevel_tx | cells and faults | the core's extraction and LVS, the faults' patches | 18 | 0.0 |
-| phase_modulator and upmixer | all | DRC, LVS, extraction, one row each, one fault | 19 | 0.4 |
-| all | | | 154 | 139.3 |
+| trilevel_tx | spec | sideband | 20 | 50.5 |
+| trilevel_tx | spec | abtrim | 4 | 20.7 |
+| trilevel_tx | spec | chain | 4 | 6.8 |
+| trilevel_tx | spec | leakage | 20 | 6.2 |
+| trilevel_tx | spec | lo_buffer_tb | 20 | 4.6 |
+| trilevel_tx | spec | model | 4 | 4.3 |
+| trilevel_tx | spec | settling | 4 | 4.3 |
+| trilevel_tx | fault heavy_phase_wire | model | 4 | 3.5 |
+| trilevel_tx | spec | sequencer_flow | 1 | 2.4 |
+| trilevel_tx | spec | startup | 4 | 2.2 |
+| trilevel_tx | spec | lo_buffer_test_tb | 4 | 2.1 |
+| trilevel_tx | fault narrow_gate_feed | settling | 1 | 1.0 |
+| trilevel_tx | spec | the nine others | 50 | 3.5 |
+| trilevel_tx | faults swapped_trim_bits and swapped_gray_steps | d2s_bias, sequencer_tb | 5 | 0.1 |
+| trilevel_tx | cells and faults | the core's extraction and LVS, the faults' patches | 25 | 0.0 |
+| phase_modulator and upmixer | all | DRC, LVS, extraction, one row each, one fault | 19 | 0.5 |
+| all | | | 189 | 112.9 |
 
 Each run counts as one core for its wall time, with eight runs sharing the machine, so a run's minutes are longer
-than the same run alone. The sideband bench's twenty runs take about half: each is the 120 ns chain run and the
-model's 54 ns block run at the same corner and sample. The longest single run is abtrim's DC test, which runs the
-sequencer's logic in co-simulation. Before the benches that never raise test_en held the sequencer at its reset
-levels, the LO lost its breakpoints and the solver became KLU, the same whole run cost 324.5 minutes of one core for
-trilevel_tx alone (clean-clone CI of b2c98c0, design notes).
+than the same run alone, and the minutes depend on the machine's load. The sideband bench's twenty runs
+take about half: each is the 124 ns chain run and the model's 54 ns block run at the same corner and sample. The
+longest single run is abtrim's DC test, which runs the sequencer's logic in co-simulation and holds each level
+12 ns. The run of 2fcaf07 cost 139.3 minutes of one core; this one waits longer on the biases in abtrim, leakage and
+settling and runs settling at four corners, but the whole run cost less on that day's machine.

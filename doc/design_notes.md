@@ -229,7 +229,7 @@ The figures moved for two reasons, and each move beyond a tenth of its row's mar
 
 Tried on scratch decks and not kept: device bypass (15% less time, 0.56 mV on rf_out's 0.38 V, and it skips device evaluations in every bench); `set xtrtol=7` in the DC test, which gave that run 45% less time and the same readings within 0.07 mV, but iq_gap_test fell from 9.07 to 8.74 ps at tt, near a tenth of its 4.1 ps margin at ff_cold, where it was not run; abstol 1e-9 and vntol 1e-5, which left the Newton iterations within 1%. The clean-clone CI of 2fcaf07 cost 139.3 minutes of one core for the three configurations with their faults (tools/bench_times.py; sideband 67.8, abtrim 17.8, where the DC test in co-simulation is now the longest run) and took 20.7 minutes on 8 cores; pinned to 2 cores it took 56.4 minutes (114.5 minutes of one core) with identical figures.
 
-**RF-mode benches read moving biases.** The benches started from an operating point with every LO pin low, so the quad was open and up_p and up_n floated to the D2S gates; when the LO started, the biases moved for 30 to 40 ns at ss_hot and ff_cold (gate_cd 33 and 43 mV in the first 8 ns). abtrim's RF runs read at 10 to 22 ns, leakage at 5 to 8 ns and the settling bench its targets from 1.8 ns. Fix: the LO starts an eighth of a period in, with lo_i_p and lo_q_n high, so the operating point has a quad switch on each side (the biases then move under 0.1 mV in 5 ns by 14 ns at every corner, scratch runs), and every RF-mode reading waits on the biases themselves (trilevel_tx/bias.py): tap_cs, tap_cd, lift_bias, gate_cd and the driver's bias_out, each averaged over five carrier periods and compared with the same average 5 ns earlier. A bias compared with the DC test must move under 0.1 mV; a level read for A/B under 0.5 mV on tap_cs, lift_bias and bias_out and under 1 and 3 mV on tap_cd and gate_cd, since after a level step gate_cd creeps with a time constant near 9 ns at ss_cold (the CD divider and the replica loop following the supply's IR drop) and reaches the carrier only through the D2S output's DC. Shown against a longer settle: with 36 ns holds in place of 12 the settling bench's A/B moved under 0.001 at tt, ss_cold and ss_hot (0.9630 and 0.9636 at ss_cold). The benches now hold each level 10 to 14 ns (settling 14; leakage 10 at full level, which only scales the leakage ratio and may move five times as much; abtrim 12 a level, and 14 ns plus 1 ns a code after a code change), the sideband window starts at 24 ns (at 20 ns bias_out still moved 0.55 mV in 5 ns in one sample at ss_cold, clean-clone CI of b99786f), and each prints how close the biases came to their limits (bias_drift_of_limit).
+**RF-mode benches read moving biases.** The benches started from an operating point with every LO pin low, so the quad was open and up_p and up_n floated to the D2S gates; when the LO started, the biases moved for 30 to 40 ns at ss_hot and ff_cold (gate_cd 33 and 43 mV in the first 8 ns). abtrim's RF runs read at 10 to 22 ns, leakage at 5 to 8 ns and the settling bench its targets from 1.8 ns. Fix: the LO starts an eighth of a period in, with lo_i_p and lo_q_n high, so the operating point has a quad switch on each side (the biases then move under 0.1 mV in 5 ns by 14 ns at every corner, scratch runs), and every RF-mode reading waits on the biases themselves (trilevel_tx/bias.py): tap_cs, tap_cd, lift_bias, gate_cd and the driver's bias_out, each averaged over five carrier periods and compared with the same average 5 ns earlier. A bias compared with the DC test must move under 0.1 mV; a level read for A/B under 0.5 mV on tap_cs, lift_bias and bias_out and under 1 and 3 mV on tap_cd and gate_cd, since after a level step gate_cd creeps with a time constant near 9 ns at ss_cold (the CD divider and the replica loop following the supply's IR drop) and reaches the carrier only through the D2S output's DC. Shown against a longer settle: with 36 ns holds in place of 12 the settling bench's A/B moved under 0.001 at tt, ss_cold and ss_hot (0.9630 and 0.9636 at ss_cold). The benches now hold each level 10 to 14 ns (settling 14; leakage 10 at full level, which only scales the leakage ratio and may move five times as much; abtrim 12 a level, and 14 ns plus 1 ns a code after a code change), the sideband window starts at 24 ns (at 20 ns bias_out still moved 0.55 mV in 5 ns in one sample at ss_cold, clean-clone CI of b99786f), and each prints how close the biases came to their limits (bias_drift_of_limit). The clean-clone CI of 51f4c1d cost 112.9 minutes of one core (abtrim 20.7, leakage 6.2, settling at four corners 4.3) and took 17.1 minutes on 8 cores.
 
 **The limiter starts slower from the new operating point.** With the LO's pins at the rails at the operating point, the limiter's input is a static quadrant, its stages sit saturated to one side and their coupling capacitors re-centre once the LO runs: at ss_cold lo_n peaked at only 0.88 of vdd at 6 ns and reached its steady 0.94 by 7 ns, so limiter_output_level, read from 6 ns, missed (clean-clone CI of b99786f). Fix: limiter_tb reads from 8 ns. The RF benches read no earlier than 14 ns.
 
