@@ -416,7 +416,7 @@ the run or row that covers it:
      - The series resistor shorted settles faster, so it is no planted fault for settling.
      - medium
      - The planted fault draws the resistor at a tenth of its width, about 0.4 kohm, which raises the gate Q.
-     - Fault narrow_gate_feed, caught by settling_corners.
+     - Fault narrow_gate_feed, caught by settling at ss_cold.
    * - J5
      - Power at tt depends on the level and the code.
      - medium

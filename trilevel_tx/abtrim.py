@@ -37,7 +37,7 @@ LO_EDGE = 40e-12
 # rf run: from an operating point with the LO running, each code settles at env = 0 and each level is held, so every
 # reading waits for the biases (bias.settled)
 RF_SETTLE = 14e-9
-# A code change moves tap_cs about 6 mV a code and the D2S current with it, so after one the wait grows by 1 ns a
+# A code change moves tap_cs about 4 mV a code and the D2S current with it, so after one the wait grows by 1 ns a
 # code: 22 ns after a change of 15 codes left bias_out moving 0.58 mV in 5 ns at ss_hot.
 RF_SETTLE_PER_CODE = 1e-9
 RF_HOLD = 12e-9

@@ -144,7 +144,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **The DC test read its steps moving.** With 4 ns holds the CS-side steps still moved 1.2 to 1.9 mV a ns at ss_hot when read, and A/B_dc read 0.017 below the static operating point. Cause: the CS divider is not compensated at every corner, since the CS gate's share of the lower capacitance follows the process while the MIMs follow the capacitor corner (RF against DC ratio 0.361 against 0.342 at ss_hot, 0.320 against 0.344 at ff_cold), and its pole is about 4 ns. Fix: 12 ns holds, and the bench fails a level whose reading moved more than 0.5 mV in its last ns (0.38 mV at worst, ss_cold); the hold after a code change is 4 ns, since the zero level that follows it holds another 12, but each quadrant's first code waits 28 ns, because after the quadrant changes the biases take tens of ns: code 0 at ss_hot read A/B_dc 0.979 with 4 ns there, 0.967 with 12 and 0.965 with 28.
 
-**No trim lever shared by both modes.** Over the 16 codes A/B in the DC test moves 0.014 at ss_cold, 0.015 at tt, 0.024 at ss_hot and 0.0075 the other way at ff_cold, against a span of 0.12 wanted. Tried: a fixed 2 ohm res_high_po between the CD source and the output raised A/B in both modes alike (+0.055 RF and +0.06 DC at ff_cold, +0.015 and +0.019 at ss_hot) and gave spans of 0.072 (DC) and 0.100 (RF) at ss_hot but 0.022 and 0.027 at ff_cold, for 42 mV of headroom that takes ss_cold under the 50 mV margin; 4 ohm reached 0.122 at ss_hot only by pushing the CS device into triode at code 15. A code-switched resistor would carry the stack current through its switches and needs the same headroom. Not kept; trim_span stays pending.
+**No trim lever shared by both modes.** Over the 16 codes A/B in the DC test moved 0.014 at ss_cold, 0.015 at tt, 0.024 at ss_hot and 0.0075 the other way at ff_cold (abtrim, scratch branch, before the string's step was narrowed), against a span of 0.12 wanted. Tried: a fixed 2 ohm res_high_po between the CD source and the output raised A/B in both modes alike (+0.055 RF and +0.06 DC at ff_cold, +0.015 and +0.019 at ss_hot) and gave spans of 0.072 (DC) and 0.100 (RF) at ss_hot but 0.022 and 0.027 at ff_cold, for 42 mV of headroom that takes ss_cold under the 50 mV margin; 4 ohm reached 0.122 at ss_hot only by pushing the CS device into triode at code 15. A code-switched resistor would carry the stack current through its switches and needs the same headroom. Not kept; trim_span stays pending.
 
 **DC test and RF mode 0.051 apart at ss_hot, code 0.** With every reading settled, A/B in the DC test at ss_hot rises from 0.952 at code 8 to 0.965 at code 0, where the search ends, while RF A/B rises from 0.977 to 1.016, so dc_test_agreement read 0.051 (abtrim, `signoff sim` of the change). RF A/B rises about 0.0048 a code towards code 0 against 0.0016 in the DC test, because the D2S's output resistance, which the driver's gate network loads at about 300 ohm in RF mode only, grows as the code lowers the stack's current (2.1 mA at code 0 at ss_hot). Fix: the string's step at 96 ohm in place of 160, so the codes span 2.6 to 4.6 mA at ss_hot; dc_test_agreement reads 0.016 to 0.037 over the corners (abtrim, `signoff sim`), and the trim's span, which was already short, falls further (trim_span).
 
@@ -152,7 +152,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **The D2S current spread widely over mismatch.** Five samples at each corner gave 0.74 to 6.94 mA at code 8 (d2s_bias), from the 0.42/0.15 threshold diode and its subtract mirror: the replica current is four core currents less four diode currents, so the mirror's error is multiplied. Three attempts, with the row d2s_current_mismatch still pending: the diode and the mirror at 4.2/1.5 (100 times the area) took the spread down to 0.19 to 0.39 mA of sigma, but the long device lost the short-channel threshold spread that cancelled the resistor corner, so the nominal current spread 1.30 times over corners (3.16 to 4.17 mA; 3.50 to 4.64 with the resistor retuned); three 0.42/0.15 devices in series, three times in parallel, kept the corner spread at 1.18 but their mismatch gave 0.43 to 1.02 mA of sigma; 1.26/0.45 with the resistor at l = 56 gave 3.28 to 4.89 mA over the 20 samples, one outside (kept). With the lift share added afterwards the 20 samples spread 2.99 to 5.14 mA, five outside; scaling the share's mirrors 16 times in area, taking the lift from the core instead, or doubling the replica stack each left the spread within 0.1 mA of that, so its cause is not found.
 
-**Lift node slow to start.** The lift node carries the 520/1 lift and its replica, and with the old kick it took about 25 ns to fall, so the core wobbled and the biases settled in 57 ns at ss_cold. Fix: a kick of w = 8. bias_startup reads 40.8 ns at ss_cold (47.9 before), still over 30 ns.
+**Lift node slow to start.** The lift node carries the 520/1 lift and its replica, and with the old kick it took about 25 ns to fall, so the core wobbled and the biases settled in 57 ns at ss_cold. Fix: a kick of w = 8. bias_startup read 40.8 ns at ss_cold in a scratch run (47.9 before) and 45.4 ns in the clean-clone CI of 51f4c1d, after the threshold diode changed, still over 30 ns.
 
 ## driver, second pass
 
