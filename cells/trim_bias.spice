@@ -22,8 +22,8 @@ xpfeed_core bias feed_gate vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 a
 xwake_load wake vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ a few uA, far below the sense device once the core runs
 xcwake wake vdda sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ wake follows the supply ramp, so the kicks act from the first ns
 xwake_sense wake bias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkick mirror wake vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkick_lift lift_bias wake vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the lift node carries the d2s lift gate, too slow for the diode alone
+xkick mirror wake vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xkick_lift lift_bias wake vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ the lift node carries the d2s lift gate, too slow for the diode alone
 xkick_replica vdda wake rtop vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ brings rtop to about one vgs below wake, near its final level
 
 * threshold share
@@ -77,8 +77,8 @@ xpfollower follower_bias follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=
 xpshare share mirror vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xnshare_subtract share threshold vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ a copy of the threshold diode
 xnshare share share vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ about 24 uA
-xnlift lift_bias share vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 80 uA, half the d2s lift
-xplift lift_bias lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=260 l=1 ad=75.4 as=75.4 pd=520.58 ps=520.58  $ the lift's density, a quarter of the follower sources'
+xnlift lift_bias share vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as much as the d2s lift, so the lift node settles faster after power-up
+xplift lift_bias lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=520 l=1 ad=150.8 as=150.8 pd=1040.58 ps=1040.58  $ the lift's density, a quarter of the follower sources'
 
 * replica gates
 xsource_replica replica_tap follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=14.4 l=0.5 ad=4.18 as=4.18 pd=29.38 ps=29.38  $ 1/5 of the cs source
@@ -108,8 +108,8 @@ xlift_replica gate_cd_replica lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=104 
 * followers
 xsource_cs tap_cs follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 320 uA at tt, of which the cs divider takes about 100 uA
 xfollow_cs vssa selected tap_cs tap_cs sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsource_cd tap_cd follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 100 uA, so tap_cd reaches its level in about 15 ns after power-up
-xfollow_cd vssa tap8 tap_cd tap_cd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ also sinks the lift current that returns through the cd divider
+xsource_cd tap_cd follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 300 uA: after power-up tap_cd and the cd gate rise on this and the lift alone until the follower takes hold
+xfollow_cd vssa tap8 tap_cd tap_cd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ also sinks the lift current that returns through the cd divider
 
 * decoupling
 xccs tap_cs vssa sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ 0.9 pF, against the divider's 3 kohm it holds the tap at 2.6 GHz

@@ -154,6 +154,14 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Lift node slow to start.** The lift node carries the 520/1 lift and its replica, and with the old kick it took about 25 ns to fall, so the core wobbled and the biases settled in 57 ns at ss_cold. Fix: a kick of w = 8. bias_startup read 40.8 ns at ss_cold in a scratch run (47.9 before) and 45.4 ns in the clean-clone CI of 51f4c1d, after the threshold diode changed, still over 30 ns.
 
+## trim_bias, fourth pass
+
+**Biases settled 45 ns after power-up at ss_cold.** Waveforms of trim_bias_tb at ss_cold (scratch copies of the `signoff sim` deck) showed three slow parts in series. Until the CD tap's follower takes hold, tap_cd and gate_cd rise only on the 100 uA tap source and the lift's 160 uA into about 3.9 pF against the 7.2 kohm to up_n, a time constant near 28 ns, so tap_cd reached its level at 38 ns. The lift node carries 884 um of l=1 gate (about 7 pF) on an 80 uA diode, and after the short kick it relaxes with a time constant near 6 ns. Each D2S gate sits behind its divider, 2.4 kohm against about 2 pF, about 5 ns, so it needs 4.6 time constants, 23 to 26 ns, after its tap arrives; that is the floor. Attempts:
+
+1. A stronger kick on the lift node alone, w=16 to 48: 30.3 ns at ss_cold with w=16, but 26 to 38 ns at tt and ss_hot, because the lift node overshoots and the replica's CD gate, which has almost no capacitance, carries the overshoot into the replica loop and the taps.
+2. A capacitor on the replica's CD gate, so that it lags as the D2S's does: with 16 um square 22 to 24 ns at the four corners, but 29 to 39 ns with 20 um and 28 to 46 ns with 24 um, since the taps then overshoot and reach their band only on that overshoot. Too fragile; not kept.
+3. Kept: the lift diode at the lift's size and current (520/1, 160 uA), the CD tap's source and follower at three times their width (300 uA), the lift kick at w=16 and the core kick at w=6. bias_startup reads 28.1, 22.8, 28.3 and 18.3 ns at ss_cold, tt, ss_hot and ff_cold (`signoff sim` of trim_bias_tb), and 19.6 to 28.3 ns at the four crossings (`signoff sim` of the crossings' trim_bias_tb). The last to settle is a D2S gate at every corner but ff_cold. d2s_bias moved the static margin from 0.077 to 0.083 V at ss_cold and the lift margin from 0.125 to 0.151 V at ss_hot, and the replica loop's phase margin stays 73 to 80 degrees (`signoff sim` of d2s_bias and bias_stability).
+
 ## driver, second pass
 
 **Slow start of the gate feed.** The first cut's driver took 100 to 200 ns to reach its bias: 14 kohm into 4 pF at the coil return, and a reference that stalled for 20 ns near its start point while it carried that charge. Fix: the gate feed hangs on an output leg of its own, a copy of the reference branch, so the loop never carries the load; a timer of 33 kohm into 1 pF holds a leg four times stronger in parallel for about 25 ns at tt (35 ns at ss_hot), and the isolation resistor, drawn for 0.5 kohm, is about 0.88 kohm in the kit. The coil return is within 1% by 50 ns at every corner (scratch deck of the driver alone). The pfet switch opens one inverter before the nfet switch; the other order dumped the boost current into the plain leg and kicked bias_out 0.3 V high at ss_hot.
