@@ -68,7 +68,7 @@ xs13 tap14 tap13 vssa sky130_fd_pr__res_high_po w=5 l=0.5
 xs14 tap15 tap14 vssa sky130_fd_pr__res_high_po w=5 l=0.5
 
 * follower bias
-xnfollower follower_bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=10.2 l=0.5 ad=2.96 as=2.96 pd=21.98 ps=21.98  $ 150 uA, so the follower node settles in a few ns after power-up
+xnfollower follower_bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=10.2 l=0.5 ad=2.96 as=2.96 pd=21.98 ps=21.98  $ 170 uA at tt, so the follower node settles in a few ns after power-up
 xpfollower follower_bias follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * lift bias
@@ -108,7 +108,7 @@ xlift_replica gate_cd_replica lift_bias vdda vdda sky130_fd_pr__pfet_01v8 w=104 
 * followers
 xsource_cs tap_cs follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 320 uA at tt, of which the cs divider takes about 100 uA
 xfollow_cs vssa selected tap_cs tap_cs sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsource_cd tap_cd follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 300 uA: after power-up tap_cd and the cd gate rise on this and the lift alone until the follower takes hold
+xsource_cd tap_cd follower_bias vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ 320 uA at tt: after power-up tap_cd and the cd gate rise on this and the lift alone until the follower takes hold
 xfollow_cd vssa tap8 tap_cd tap_cd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ also sinks the lift current that returns through the cd divider
 
 * decoupling

@@ -22,13 +22,14 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 51f4c1d on 2026-12-21 (HOME empty, CI=true, exit 0): 17.1
-minutes on 8 idle cores, whose whole `signoff run` of the three configurations, faults included, cost 112.9 minutes
-of one core by `tools/bench_times.py`, which the run prints at its end (139.3 for 2fcaf07, whose run took 20.7
-minutes). It ends SIGNOFF OPEN for trilevel_tx and the upmixer and SIGNOFF PASS for the phase_modulator. Since that run of
-2fcaf07 the driver's gate network, the D2S's lift and the trim string were rebuilt and the benches learned to wait on
-their biases, so settling, dc_test_agreement and test_bias_shift are now met and most RF figures moved (design
-notes). Rows marked
+Figures from the clean-clone `.ci/run` of commit 68c3a31 on 2026-12-21 (HOME empty, CI=true, exit 0): 20.3
+minutes on 8 cores that also carried scratch runs, whose whole `signoff run` of the three configurations, faults
+included, cost 132.1 minutes of one core by `tools/bench_times.py`, which the run prints at its end (112.9 for
+51f4c1d on an idle machine, whose run took 17.1 minutes). It ends SIGNOFF OPEN for trilevel_tx and the upmixer and
+SIGNOFF PASS for the phase_modulator. Since 51f4c1d trim_bias starts faster (the lift diode at the lift's size, the
+CD tap's source and follower three times wider), so bias_startup is now met; full level moved by at most
+0.04 dB, compression by 0.09 dB, A/B by at most 0.003 and dc_test_agreement by at most 0.004, and the trim rows
+more (design notes). Rows marked
 "extracted core" ran with the drawn phase_modulator, the drawn upmixer or both from their Magic extraction (fingers
 merged) and every other block as its schematic; "schematic" rows ran on benches with neither; "model" rows are
 figures of the chain model from block runs on the extracted core; "RTL" and "sky130hd flow" rows are the
@@ -38,25 +39,26 @@ CD gate and the driver's bias_out) move less than stated limits (trilevel_tx/bia
 move fails. Benches that never raise test_en hold the sequencer's pins at its reset levels; the chain bench and the
 DC test run its logic in co-simulation, and the chain shows the outputs at those levels (sequencer_static). Rows
 marked pending stand in `signoff/pending` with their figures and reasons: env_switch_resistance, trim_span,
-trim_monotonic, ab_trim_error, trim_code_inside, d2s_current_mismatch and bias_startup (design notes).
+trim_monotonic, ab_trim_error, trim_code_inside and d2s_current_mismatch, each after three recorded attempts
+(design notes).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.566 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.566 | -1.126 | -1.524 | 3.842 | extracted core | met |
-| power | ≤ 70 | mW | 65.92 |  |  |  | extracted core | met |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 0.9865 | 0.9584 | 0.9972 | 0.9229 | extracted core | met |
-| ab_untrimmed | reported |  | 0.9756 | 0.9491 | 0.9762 | 0.9234 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.01628 | 0.02008 | 0.03689 | 0.02013 | extracted core | met |
-| sideband | ≤ -28 | dBc | -39.61 | -29 | -32.48 | -33.53 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -45.23 | -42.38 | -43.65 | -39.46 | extracted core | met |
+| full_level_typical | ≥ -3 | dBm | 1.539 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.539 | -1.146 | -1.564 | 3.839 | extracted core | met |
+| power | ≤ 70 | mW | 66.44 |  |  |  | extracted core | met |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 0.986 | 0.9591 | 0.9955 | 0.922 | extracted core | met |
+| ab_untrimmed | reported |  | 0.9737 | 0.9474 | 0.974 | 0.922 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.01752 | 0.01844 | 0.04095 | 0.0167 | extracted core | met |
+| sideband | ≤ -28 | dBc | -39.61 | -28.99 | -32.48 | -33.52 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -45.21 | -42.33 | -43.64 | -39.44 | extracted core | met |
 | settling | ≤ 1.2 | ns |  | 0.868 |  |  | extracted core | met |
-| compression | ≥ 3 | dBm |  |  | 3.679 |  | schematic | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 3.679 |  | schematic | stretch |
+| compression | ≥ 3 | dBm |  |  | 3.593 |  | schematic | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 3.593 |  | schematic | stretch |
 | limiter_stability | ≥ 45 | deg | 83.73 | 111.5 | 82.84 | 91.8 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| model_agreement | ≤ 2 | dB | 0.9335 | 0.1721 | 1.324 | 0.7456 | extracted core | met |
-| evm | ≤ 4 | % | 2.233 | 2.852 | 2.124 | 3.013 | model | stretch |
+| model_agreement | ≤ 2 | dB | 0.8024 | 0.3362 | 1.308 | 0.7061 | extracted core | met |
+| evm | ≤ 4 | % | 2.239 | 2.859 | 2.127 | 3.021 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
@@ -66,32 +68,32 @@ trim_monotonic, ab_trim_error, trim_code_inside, d2s_current_mismatch and bias_s
 | env_switch_resistance | ≤ 10 | ohm | 9.021 | 13.82 | 17.59 | 5.064 | extracted core | pending |
 | lo_gap | ≥ 0 | ps | 5.258 | 19.76 | 13.54 | 1.879 | extracted core | met |
 | lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | extracted core | met |
-| iq_gap_rf | ≥ 0 | ps | 9.106 | 23.75 | 19.65 | 4.224 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 9.142 | 20.48 | 17.26 | 4.12 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 0.03087 | 0.1385 | 0.1139 | 0.05847 | extracted core | met |
-| driver_gain_change | ≤ 0.15 | dB | 0.1184 | 0.09138 | 0.08373 | 0.1407 | extracted core | met |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.992 | 3.579 | 3.54 | 4.538 | extracted core | met |
-| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.41 | 3.091 | 3.023 | 5.179 | extracted core | pending |
-| trim_code_inside | ≥ 1 ≤ 14 |  | 1 | 1 | 0 | 15 | extracted core | pending |
-| trim_span | ≥ 0.12 |  | 0.009066 | 0.007969 | 0.01569 | 0.003614 | extracted core | pending |
-| trim_step | ≤ 0.012 |  | 0.0008136 | 0.002444 | 0.001433 | 0.001556 | extracted core | met |
-| trim_monotonic | ≤ 0 |  | 1 | 1 | 0 | 0 | extracted core | pending |
-| ab_trim_error | ≤ 0.05 |  | 0.01351 | 0.04164 | 0.002838 | 0.07711 | extracted core | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.967 | 1.939 | 1.956 | 1.933 | extracted core | met |
-| d2s_static_margin | ≥ 0.05 | V | 0.1404 | 0.07733 | 0.1188 | 0.1793 | extracted core | met |
-| d2s_lift_margin | ≥ 0.05 | V | 0.3365 | 0.1768 | 0.1253 | 0.5515 | extracted core | met |
+| iq_gap_rf | ≥ 0 | ps | 9.101 | 23.76 | 19.68 | 4.241 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 9.013 | 20.48 | 17.15 | 4.148 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 0.03115 | 0.03442 | 0.03484 | 0.039 | extracted core | met |
+| driver_gain_change | ≤ 0.15 | dB | 0.1162 | 0.0973 | 0.08291 | 0.1412 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.991 | 3.58 | 3.539 | 4.538 | extracted core | met |
+| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.409 | 3.091 | 3.022 | 5.178 | extracted core | pending |
+| trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
+| trim_span | ≥ 0.12 |  | 0.01418 | 0.01582 | 0.02473 | 0.003066 | extracted core | pending |
+| trim_step | ≤ 0.012 |  | 0.003844 | 0.005892 | 0.008919 | 0.0005909 | extracted core | met |
+| trim_monotonic | ≤ 0 |  | 0 | 0 | 0 | 1 | extracted core | pending |
+| ab_trim_error | ≤ 0.05 |  | 0.01405 | 0.04088 | 0.004481 | 0.078 | extracted core | pending |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.963 | 1.939 | 1.952 | 1.931 | extracted core | met |
+| d2s_static_margin | ≥ 0.05 | V | 0.1355 | 0.08335 | 0.1077 | 0.1785 | extracted core | met |
+| d2s_lift_margin | ≥ 0.05 | V | 0.3553 | 0.1859 | 0.1506 | 0.566 | extracted core | met |
 | test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
 | limiter_swing | ≥ 0.9 |  | 1.019 | 0.9966 | 0.9664 | 1.021 | extracted core | met |
 | limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9409 | 0.9654 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 23.88 | 45.44 | 28.85 | 19.71 | extracted core | pending |
-| bias_stability | ≥ 45 | deg | 77.92 | 73.36 | 79.78 | 74.33 | extracted core | met |
-| bias_reference_loop | ≤ -3 | dB | -4.017 | -4.377 | -3.953 | -4.148 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 22.8 | 28.06 | 28.29 | 18.26 | extracted core | met |
+| bias_stability | ≥ 45 | deg | 77.74 | 73.1 | 79.64 | 74.02 | extracted core | met |
+| bias_reference_loop | ≤ -3 | dB | -4.011 | -4.371 | -3.948 | -4.14 | extracted core | met |
 | driver_reference_loop | ≤ -3 | dB | -3.202 | -3.663 | -3.25 | -3.249 | extracted core | met |
 | settling_corners | ≤ 1.2 | ns | 0.84 | 0.868 | 0.864 | 0.708 | extracted core | met |
-| driver_device_voltage | ≤ 1.98 | V | 1.281 | 1.183 | 1.16 | 1.397 | extracted core | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.28 | 1.181 | 1.158 | 1.396 | extracted core | met |
 | sequencer_static | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -40.52 | -40.48 | -47.75 | -34.14 | model | met |
+| model_sideband | ≤ -28 | dBc | -40.53 | -40.55 | -47.75 | -34.16 | model | met |
 
 The drawn core's own configurations are `signoff/phase_modulator.toml`, which ends SIGNOFF PASS, and
 `signoff/upmixer.toml`, which ends SIGNOFF OPEN: both have zero DRC errors in Magic and KLayout and an LVS match; the
@@ -103,7 +105,7 @@ of its width, by settling; and two Gray steps of the sequencer in the wrong orde
 
 ![Three-level output at tt](doc/chain_output.png)
 
-The chain bench at tt in the clean-clone run of commit 51f4c1d: the env source's seeded three-level stream and the
+The chain bench at tt in the clean-clone run of commit 68c3a31: the env source's seeded three-level stream and the
 carrier at rf_out with its demodulated amplitude.
 
 ## Use

@@ -18,7 +18,8 @@ into one node that drives a class-AB cascode driver with a band-pass load. A pfe
 2/3 of vdda, and holds its current at the DC test's static points, where the CD gate climbs e/3. The driver's gate is
 fed through a 46 ohm res_high_po and a 3 pF MIM and tuned to the carrier by a shunt coil, so the series resistor sets
 the gate tank's loaded Q near 1.3 and each envelope step settles without ringing. trim_bias sets the D2S bias from a
-sixteen-tap string hung on a replica of the common-source device.
+sixteen-tap string hung on a replica of the common-source device. Its biases and the D2S gates settle within
+30 ns of a supply ramp (bias_startup), of which the D2S dividers' time constant of about 5 ns takes most.
 
 | Block | Content | Supply |
 |---|---|---|
@@ -119,10 +120,10 @@ closed at (Sequencer logic, below). The tester procedure is:
 ![A/B against trim code at tt](trim_curve.png)
 
 A/B against trim code at tt, from test_out in the DC test and from rf_out in RF mode (the trim_curve bench, which
-CI does not run, `make figures` after the clean-clone CI of 51f4c1d). Over the 16 codes RF A/B falls from 0.988 to
-0.967 and DC A/B from 0.973 to 0.963, so the two modes stand 0.004 to 0.016 apart, and the code moves A/B by at most
-0.021. The D2S's push-pull stack is linear to first order whatever its bias, so the code, which sets that bias, has
-almost no lever on A/B in either mode; the search keeps code 1 at tt and ss_cold, 0 at ss_hot and 15 at ff_cold, and
+CI does not run, `make figures` after the clean-clone CI of 68c3a31). Over the 16 codes RF A/B falls from 0.987 to
+0.965 and DC A/B from 0.968 to 0.954, so the two modes stand 0.010 to 0.018 apart, and the code moves A/B by at most
+0.022. The D2S's push-pull stack is linear to first order whatever its bias, so the code, which sets that bias, has
+almost no lever on A/B in either mode; the search keeps code 0 at tt, ss_cold and ss_hot and 15 at ff_cold, and
 RF A/B after the search is 0.92 to 1.00 over the corners (rows trim_span, trim_monotonic, ab_trim_error and
 trim_code_inside, pending; design notes).
 
@@ -155,7 +156,7 @@ benches still pulse lo_i_p every 2 ns, since the sequencer's model in ngspice ha
 
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 51f4c1d on
+Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 68c3a31 on
 2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator, the drawn upmixer or both from
 their Magic extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks
 benches with neither; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
@@ -168,21 +169,21 @@ chain bench and the DC test run its logic in co-simulation, and the chain shows 
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| full_level_typical | ≥ -3 | dBm | 1.566 |  |  |  | extracted core | met |
-| full_level | ≥ -3 | dBm | 1.566 | -1.126 | -1.524 | 3.842 | extracted core | met |
-| power | ≤ 70 | mW | 65.92 |  |  |  | extracted core | met |
-| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 0.9865 | 0.9584 | 0.9972 | 0.9229 | extracted core | met |
-| ab_untrimmed | reported |  | 0.9756 | 0.9491 | 0.9762 | 0.9234 | extracted core | stretch |
-| dc_test_agreement | ≤ 0.05 |  | 0.01628 | 0.02008 | 0.03689 | 0.02013 | extracted core | met |
-| sideband | ≤ -28 | dBc | -39.61 | -29 | -32.48 | -33.53 | extracted core | met |
-| carrier_leakage | ≤ -30 | dBc | -45.23 | -42.38 | -43.65 | -39.46 | extracted core | met |
+| full_level_typical | ≥ -3 | dBm | 1.539 |  |  |  | extracted core | met |
+| full_level | ≥ -3 | dBm | 1.539 | -1.146 | -1.564 | 3.839 | extracted core | met |
+| power | ≤ 70 | mW | 66.44 |  |  |  | extracted core | met |
+| ab_trimmed | ≥ 0.9 ≤ 1.1 |  | 0.986 | 0.9591 | 0.9955 | 0.922 | extracted core | met |
+| ab_untrimmed | reported |  | 0.9737 | 0.9474 | 0.974 | 0.922 | extracted core | stretch |
+| dc_test_agreement | ≤ 0.05 |  | 0.01752 | 0.01844 | 0.04095 | 0.0167 | extracted core | met |
+| sideband | ≤ -28 | dBc | -39.61 | -28.99 | -32.48 | -33.52 | extracted core | met |
+| carrier_leakage | ≤ -30 | dBc | -45.21 | -42.33 | -43.64 | -39.44 | extracted core | met |
 | settling | ≤ 1.2 | ns |  | 0.868 |  |  | extracted core | met |
-| compression | ≥ 3 | dBm |  |  | 3.679 |  | schematic | met |
-| compression_stretch | ≥ 6 | dBm |  |  | 3.679 |  | schematic | stretch |
+| compression | ≥ 3 | dBm |  |  | 3.593 |  | schematic | met |
+| compression_stretch | ≥ 6 | dBm |  |  | 3.593 |  | schematic | stretch |
 | limiter_stability | ≥ 45 | deg | 83.73 | 111.5 | 82.84 | 91.8 | extracted core | met |
 | startup | ≥ 1 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| model_agreement | ≤ 2 | dB | 0.9335 | 0.1721 | 1.324 | 0.7456 | extracted core | met |
-| evm | ≤ 4 | % | 2.233 | 2.852 | 2.124 | 3.013 | model | stretch |
+| model_agreement | ≤ 2 | dB | 0.8024 | 0.3362 | 1.308 | 0.7061 | extracted core | met |
+| evm | ≤ 4 | % | 2.239 | 2.859 | 2.127 | 3.021 | model | stretch |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL | met |
 | logic_violations | ≤ 0 |  | 0 |  |  |  | sky130hd flow | met |
@@ -192,64 +193,64 @@ chain bench and the DC test run its logic in co-simulation, and the chain shows 
 | env_switch_resistance | ≤ 10 | ohm | 9.021 | 13.82 | 17.59 | 5.064 | extracted core | pending |
 | lo_gap | ≥ 0 | ps | 5.258 | 19.76 | 13.54 | 1.879 | extracted core | met |
 | lo_phase_level | ≥ 0.9 |  | 1.04 | 1.005 | 1.014 | 1.04 | extracted core | met |
-| iq_gap_rf | ≥ 0 | ps | 9.106 | 23.75 | 19.65 | 4.224 | extracted core | met |
-| iq_gap_test | ≥ 0 | ps | 9.142 | 20.48 | 17.26 | 4.12 | extracted core | met |
-| test_bias_shift | ≤ 1 | mV | 0.03087 | 0.1385 | 0.1139 | 0.05847 | extracted core | met |
-| driver_gain_change | ≤ 0.15 | dB | 0.1184 | 0.09138 | 0.08373 | 0.1407 | extracted core | met |
-| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.992 | 3.579 | 3.54 | 4.538 | extracted core | met |
-| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.41 | 3.091 | 3.023 | 5.179 | extracted core | pending |
-| trim_code_inside | ≥ 1 ≤ 14 |  | 1 | 1 | 0 | 15 | extracted core | pending |
-| trim_span | ≥ 0.12 |  | 0.009066 | 0.007969 | 0.01569 | 0.003614 | extracted core | pending |
-| trim_step | ≤ 0.012 |  | 0.0008136 | 0.002444 | 0.001433 | 0.001556 | extracted core | met |
-| trim_monotonic | ≤ 0 |  | 1 | 1 | 0 | 0 | extracted core | pending |
-| ab_trim_error | ≤ 0.05 |  | 0.01351 | 0.04164 | 0.002838 | 0.07711 | extracted core | pending |
-| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.967 | 1.939 | 1.956 | 1.933 | extracted core | met |
-| d2s_static_margin | ≥ 0.05 | V | 0.1404 | 0.07733 | 0.1188 | 0.1793 | extracted core | met |
-| d2s_lift_margin | ≥ 0.05 | V | 0.3365 | 0.1768 | 0.1253 | 0.5515 | extracted core | met |
+| iq_gap_rf | ≥ 0 | ps | 9.101 | 23.76 | 19.68 | 4.241 | extracted core | met |
+| iq_gap_test | ≥ 0 | ps | 9.013 | 20.48 | 17.15 | 4.148 | extracted core | met |
+| test_bias_shift | ≤ 1 | mV | 0.03115 | 0.03442 | 0.03484 | 0.039 | extracted core | met |
+| driver_gain_change | ≤ 0.15 | dB | 0.1162 | 0.0973 | 0.08291 | 0.1412 | extracted core | met |
+| d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.991 | 3.58 | 3.539 | 4.538 | extracted core | met |
+| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.409 | 3.091 | 3.022 | 5.178 | extracted core | pending |
+| trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
+| trim_span | ≥ 0.12 |  | 0.01418 | 0.01582 | 0.02473 | 0.003066 | extracted core | pending |
+| trim_step | ≤ 0.012 |  | 0.003844 | 0.005892 | 0.008919 | 0.0005909 | extracted core | met |
+| trim_monotonic | ≤ 0 |  | 0 | 0 | 0 | 1 | extracted core | pending |
+| ab_trim_error | ≤ 0.05 |  | 0.01405 | 0.04088 | 0.004481 | 0.078 | extracted core | pending |
+| dc_step_ratio | ≥ 1.9 ≤ 2.1 |  | 1.963 | 1.939 | 1.952 | 1.931 | extracted core | met |
+| d2s_static_margin | ≥ 0.05 | V | 0.1355 | 0.08335 | 0.1077 | 0.1785 | extracted core | met |
+| d2s_lift_margin | ≥ 0.05 | V | 0.3553 | 0.1859 | 0.1506 | 0.566 | extracted core | met |
 | test_entry | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
 | limiter_swing | ≥ 0.9 |  | 1.019 | 0.9966 | 0.9664 | 1.021 | extracted core | met |
 | limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9409 | 0.9654 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 23.88 | 45.44 | 28.85 | 19.71 | extracted core | pending |
-| bias_stability | ≥ 45 | deg | 77.92 | 73.36 | 79.78 | 74.33 | extracted core | met |
-| bias_reference_loop | ≤ -3 | dB | -4.017 | -4.377 | -3.953 | -4.148 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 22.8 | 28.06 | 28.29 | 18.26 | extracted core | met |
+| bias_stability | ≥ 45 | deg | 77.74 | 73.1 | 79.64 | 74.02 | extracted core | met |
+| bias_reference_loop | ≤ -3 | dB | -4.011 | -4.371 | -3.948 | -4.14 | extracted core | met |
 | driver_reference_loop | ≤ -3 | dB | -3.202 | -3.663 | -3.25 | -3.249 | extracted core | met |
 | settling_corners | ≤ 1.2 | ns | 0.84 | 0.868 | 0.864 | 0.708 | extracted core | met |
-| driver_device_voltage | ≤ 1.98 | V | 1.281 | 1.183 | 1.16 | 1.397 | extracted core | met |
+| driver_device_voltage | ≤ 1.98 | V | 1.28 | 1.181 | 1.158 | 1.396 | extracted core | met |
 | sequencer_static | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| model_sideband | ≤ -28 | dBc | -40.52 | -40.48 | -47.75 | -34.14 | model | met |
+| model_sideband | ≤ -28 | dBc | -40.53 | -40.55 | -47.75 | -34.16 | model | met |
 
 ![Output spectrum at tt](spectrum.png)
 
 The output's tones at tt, sample 1, with the phase rotating at +10 MHz at full envelope (sideband bench, clean-clone
-run of 51f4c1d). The
+run of 68c3a31). The
 wanted tone is at LO + 10 MHz, the LO feedthrough at LO, and the sideband row judges every other tone from
 LO - 70 MHz to LO + 80 MHz.
 
 ![Compression at ss_hot](compression.png)
 
-Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench, clean-clone run of 51f4c1d), with the
+Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench, clean-clone run of 68c3a31), with the
 1 dB compression point.
 
 ## Power
 
 The supply currents at tt, from the same run's chain bench (the stream and the rotating phase running, averaged from
 the stream's first symbol) and block benches at code 8; driver_tb, which CI does not run, ran with `signoff sim` at
-tt on commit 51f4c1d:
+tt on commit 51f4c1d, and the driver has not changed since:
 
 | Domain or block | Current at tt | Bench |
 |---|---|---|
 | vdd, LO domain | 16.7 mA | chain |
 | lo_buffer, with the modulator's switch-gate charge | 6.4 mA | lo_buffer_tb |
 | limiter, into the upmixer's gates and wiring | 10.7 mA | limiter_tb |
-| vdda, RF domain | 19.9 mA | chain |
+| vdda, RF domain | 20.2 mA | chain |
 | driver, with its reference and output legs | 10.9 mA | driver_tb |
 | d2s at zero envelope | 4.0 mA | trim_bias_tb |
-| trim_bias | 1.1 mA | trim_bias_tb |
+| trim_bias | 1.4 mA | trim_bias_tb |
 
 The D2S's stack current rises with the envelope's common mode, which both quad outputs carry: from 4.1 mA at zero
 to 7.0 mA at mid level and 11.4 mA at full level at tt in a scratch deck of the quad, D2S and driver (first lift
-pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 65.9 mW at tt
+pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 66.4 mW at tt
 against 70 mW, at code 8; the trim codes span 3.0 to 5.0 mA of D2S current at tt (d2s_bias), about 3.6 mW.
 
 The quad's switches are 140 um, about half of what the plan's 10 ohm rule asks, because the quad's gates set most
@@ -257,7 +258,9 @@ of the limiter's current. The env-side switch reads 17.6 ohm at ss_hot, and the 
 unmet in the pending list. With the quad alone changed (abtrim at tt and ss_hot on a scratch copy of 8d3511b), RF
 A/B at code 8 fell by 0.026 at tt and 0.023 at ss_hot, and A/B in the DC test moved by under 0.001, so the two
 modes came closer. The lighter quad saved 2.7 mA in the limiter's taper and gave 1.4 dB more gain at every corner,
-which let the driver run at 10.4 mA from a 450 um device instead of 14.6 mA from 300 um.
+which let the driver run at 10.4 mA from a 450 um device instead of 14.6 mA from 300 um. The kit's low-threshold
+nfet meets the rule at 220 um, but the wider quad and the taper it needs took the chain to 72.4 mW at tt in a scratch
+run (design notes, upmixer).
 
 ## Chain model
 
@@ -285,29 +288,29 @@ signal transfer, half a sample of hold and d_env - d_phase, so that both paths r
 removes one complex gain and one time shift. ACLR is the worse of the 18 MHz channels at ±20 MHz against the main
 one.
 
-| Figure (model bench, clean-clone CI of 51f4c1d) | tt | ss_cold | ss_hot | ff_cold |
+| Figure (model bench, clean-clone CI of 68c3a31) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model sideband (dBc) | -40.5 | -40.5 | -47.7 | -34.1 |
-| EVM, aligned (%) | 2.23 | 2.85 | 2.12 | 3.01 |
-| EVM, not aligned (%) | 3.67 | 4.05 | 3.55 | 4.24 |
+| model sideband (dBc) | -40.5 | -40.6 | -47.7 | -34.2 |
+| EVM, aligned (%) | 2.24 | 2.86 | 2.13 | 3.02 |
+| EVM, not aligned (%) | 3.67 | 4.06 | 3.55 | 4.24 |
 | ACLR at 20 MHz (dB) | -31.4 | -30.6 | -31.5 | -30.9 |
 | envelope-to-output delay d_env (ns) | 0.42 | 0.42 | 0.42 | 0.39 |
 | phase-to-output delay d_phase (ns) | 0.79 | 0.85 | 0.88 | 0.65 |
-| output noise floor (dBm/Hz, estimate) | -153.4 | -156.4 | -153.5 | -153.6 |
+| output noise floor (dBm/Hz, estimate) | -153.5 | -156.4 | -153.5 | -153.6 |
 
 A user's digital front end aligns the two paths by delaying the phase against the stream by d_env - d_phase plus
 its own modulator's delay. The sideband bench compares the model's sideband with the transistors' at each corner
-and sample: they agree within 0.03 to 1.32 dB over the twenty runs (row model_agreement).
+and sample: they agree within 0.02 to 1.31 dB over the twenty runs (row model_agreement).
 
 ![Chain model at tt](model_output.png)
 
 The carrier's phase error against the baseband phase from the block run at tt (model bench, clean-clone run of
-51f4c1d), with the model's Fourier fit, and the envelope path's step response.
+68c3a31), with the model's Fourier fit, and the envelope path's step response.
 
 ## Crossings
 
 The crossings of the specification's ranges that the locked corners leave out ran once outside CI
-(`make crossings`, signoff run of benches/crossings.toml after the clean-clone CI of 51f4c1d), each block on its
+(`make crossings`, signoff run of benches/crossings.toml on 68c3a31), each block on its
 shortest bench: ss at -40 C and 1.98 V with res and cap high (ss_cold_high), ff at 125 C and 1.62 V with res and cap
 low (ff_hot_low), ss at -40 C and 1.62 V with res and cap low (ss_passives_low), and ff at -40 C and 1.98 V with res
 and cap high (ff_passives_high).
@@ -320,23 +323,24 @@ and cap high (ff_passives_high).
 | limiter_cycles | ≤ 0 | 0 | 0 | 0 | 0 |
 | pm_switch_resistance | ≤ 300 ohm | 101.5 | 258.2 | 236.9 | 75.45 |
 | env_switch_resistance | ≤ 10 ohm | 6.777 | 16.39 | 13.82 | 5.064 |
-| d2s_current | 3.2 to 4.8 mA | 3.817 | 4.185 | 5.141 | 3.136 |
-| bias_startup | ≤ 30 ns | 31.97 | 19.43 | 31.07 | 29.81 |
+| d2s_current | 3.2 to 4.8 mA | 3.817 | 4.176 | 5.141 | 3.136 |
+| bias_startup | ≤ 30 ns | 25.94 | 20.55 | 19.59 | 28.26 |
 | driver_reference_loop | ≤ -3 dB | -3.633 | -3.471 | -3.440 | -3.879 |
-| compression | ≥ 3 dBm | 5.475 | 6.317 | 5.631 | 5.797 |
+| compression | ≥ 3 dBm | 5.432 | 6.263 | 5.617 | 5.766 |
 
 Every block works at every crossing. The env-side switch misses its 10 ohm rule there as at the locked corners
-(pending list). Two rows miss there and are listed as open design cases: the D2S current at code 8 reaches 5.14 mA
-with ss devices and low resistors and 3.14 mA with ff devices and high resistors, since the reference's constant-gm
-and Vgs/R shares both follow the resistor, and trim_bias takes 32.0 and 31.1 ns to start with ss devices at -40 C
-and either resistor corner, where the 520/1 lift and its replica load lift_bias. The mismatch samples run only at the
-four locked corners.
+(pending list). One row misses there and is listed as an open design case: the D2S current at code 8 reaches
+5.14 mA with ss devices and low resistors and 3.14 mA with ff devices and high resistors, since the reference's
+constant-gm and Vgs/R shares both follow the resistor. trim_bias now starts within 28.3 ns at every crossing. The
+mismatch samples run only at the four locked corners.
 
 ## Run time
 
 The clean-clone `.ci/run` of commit 51f4c1d, with HOME empty, took 17.1 minutes on 8 idle cores (20.7 for 2fcaf07).
 Its whole `signoff run` of the three configurations, faults included, cost 112.9 minutes of one core, counted run by
-run from the run folders by `python3 tools/bench_times.py`, which the CI prints at its end:
+run from the run folders by `python3 tools/bench_times.py`, which the CI prints at its end. The run of 68c3a31,
+which runs the same benches, took 20.3 minutes and counted 132.1 minutes of one core on 8 cores that also carried
+scratch runs. The table is the idle run of 51f4c1d:
 
 | Configuration | Part | Bench | Runs | Minutes of one core |
 |---|---|---|---|---|

@@ -64,6 +64,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Quad halved for power.** At 260 um the quad's gates and wiring took about 5.4 mA of the taper's 10.3 mA at tt, and the chain drew 78.0 mW. The design review found that 65 mW needs the quad halved on both sides, at the cost of the 10 ohm rule. Fix: 140 um a switch (28 fingers, seven in each of the four rows). The env-side switch reads 17.6 ohm at ss_hot (pm_switch, env_switch), so the row env_switch_resistance stands unmet in the pending list. Its measured cost, with the quad alone changed (abtrim at tt and ss_hot): RF A/B at code 8 fell from 1.014 to 0.988 at tt and from 1.003 to 0.980 at ss_hot (0.015 and 0.013 at the D2S output), three to five times the review's 0.005, while the DC test's A/B stayed within 0.0005. So RF A/B moved towards the DC test's, and ab_dc_error at ss_hot fell from 0.117 to 0.092. The halved quad also loads up_p and up_n less: full level rose 1.4 dB at every corner (chain, scratch run: -0.25 dBm at ss_hot, 3.18 at tt) before the driver was cut.
 
+**The 10 ohm rule against the power row.** Three widths are on record: 200 um (12.4 ohm at ss_hot), 260 um (9.6 ohm, with the chain at 78.0 mW at tt) and 140 um (17.6 ohm, kept). A third attempt took the kit's low-threshold nfet (nfet_01v8_lvt, which has the w=5, l=0.15 finger's bin): on scratch copies of the extracted upmixer with the fingers swapped and the wiring capacitances scaled with the array, pm_switch read 15.0 ohm at 140 um and 10.6 ohm at 200 um at ss_hot, so 44 fingers a switch (220 um) would meet the rule. The wider quad took lo_p's level at ss_cold from 0.94 to 0.76 of vdd (limiter_tb, row limiter_output_level at 0.9); the taper's last two stages at 48/114 and 15/35 brought it back to 0.92, and the chain then drew 72.4 mW at tt against 66.4 mW for the same scratch deck with the 140 um quad (chain, `signoff sim` of 68c3a31 and its scratch copy). Not kept: the row env_switch_resistance stays pending, out of reach while the power row holds at 70 mW.
+
 **Extracted wiring on lo_p, lo_n, up_p and up_n.** The drawn upmixer adds 72 fF on each of lo_p and lo_n and 126 to 133 fF on each of up_p and up_n, against 30 and 20 fF estimated, and the whole chain's full level fell about 1 dB at every corner, to -2.65 dBm at ss_hot. Fix: the driver's gate coil from 5.8 to 5.3 nH, about 1.2 dB more gain at 2.6 GHz.
 
 ## d2s
@@ -156,11 +158,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ## trim_bias, fourth pass
 
-**Biases settled 45 ns after power-up at ss_cold.** Waveforms of trim_bias_tb at ss_cold (scratch copies of the `signoff sim` deck) showed three slow parts in series. Until the CD tap's follower takes hold, tap_cd and gate_cd rise only on the 100 uA tap source and the lift's 160 uA into about 3.9 pF against the 7.2 kohm to up_n, a time constant near 28 ns, so tap_cd reached its level at 38 ns. The lift node carries 884 um of l=1 gate (about 7 pF) on an 80 uA diode, and after the short kick it relaxes with a time constant near 6 ns. Each D2S gate sits behind its divider, 2.4 kohm against about 2 pF, about 5 ns, so it needs 4.6 time constants, 23 to 26 ns, after its tap arrives; that is the floor. Attempts:
+**Biases settled 45 ns after power-up at ss_cold.** Waveforms of trim_bias_tb at ss_cold (scratch copies of the `signoff sim` deck, where the attempts below also ran) showed three slow parts in series. Until the CD tap's follower takes hold, tap_cd and gate_cd rise only on the tap source's 65 uA and the lift's 140 uA (ss_cold) into about 3.9 pF against the 7.2 kohm to up_n, a time constant near 28 ns, so tap_cd reached its level at 38 ns. The lift node carries 884 um of l=1 gate (about 7 pF) on a 70 uA diode (ss_cold), and after the short kick it relaxes with a time constant near 6 ns. Each D2S gate sits behind its divider, 2.4 kohm against about 2 pF, about 5 ns, so it needs 4.6 time constants, 23 to 26 ns, after its tap arrives; that is the floor. Attempts:
 
 1. A stronger kick on the lift node alone, w=16 to 48: 30.3 ns at ss_cold with w=16, but 26 to 38 ns at tt and ss_hot, because the lift node overshoots and the replica's CD gate, which has almost no capacitance, carries the overshoot into the replica loop and the taps.
-2. A capacitor on the replica's CD gate, so that it lags as the D2S's does: with 16 um square 22 to 24 ns at the four corners, but 29 to 39 ns with 20 um and 28 to 46 ns with 24 um, since the taps then overshoot and reach their band only on that overshoot. Too fragile; not kept.
-3. Kept: the lift diode at the lift's size and current (520/1, 160 uA), the CD tap's source and follower at three times their width (300 uA), the lift kick at w=16 and the core kick at w=6. bias_startup reads 28.1, 22.8, 28.3 and 18.3 ns at ss_cold, tt, ss_hot and ff_cold (`signoff sim` of trim_bias_tb), and 19.6 to 28.3 ns at the four crossings (`signoff sim` of the crossings' trim_bias_tb). The last to settle is a D2S gate at every corner but ff_cold. d2s_bias moved the static margin from 0.077 to 0.083 V at ss_cold and the lift margin from 0.125 to 0.151 V at ss_hot, and the replica loop's phase margin stays 73 to 80 degrees (`signoff sim` of d2s_bias and bias_stability).
+2. With the lift and CD tap changes of attempt 3 and a lift kick of w=12 or 16, a MIM on the replica's CD gate, so that it lags as the D2S's does: 19 to 25 ns at the four corners with a 16 um square, but 23 to 39 ns with 20 um and 28 to 46 ns with 24 um, since the taps then overshoot and reach their band only on that overshoot. Too fragile; not kept.
+3. Kept: the lift diode at the lift's size and current (520/1, 180 uA at tt), the CD tap's source and follower at three times their width (320 uA at tt), the lift kick at w=16 and the core kick at w=6. bias_startup reads 28.1, 22.8, 28.3 and 18.3 ns at ss_cold, tt, ss_hot and ff_cold (`signoff sim` of trim_bias_tb, and the clean-clone CI of 68c3a31), and 19.6 to 28.3 ns at the four crossings (`signoff sim` of the crossings' trim_bias_tb). The last to settle is a D2S gate at every corner but ff_cold. d2s_bias moved the static margin from 0.077 to 0.083 V at ss_cold and the lift margin from 0.125 to 0.151 V at ss_hot, and the replica loop's phase margin stays 73 to 80 degrees (`signoff sim` of d2s_bias and bias_stability).
+
+**Where the D2S current's mismatch comes from.** Sixteen mismatch draws at tt (scratch copies of the d2s_bias deck, seeds 11 to 26), each with mismatch on in one group of devices only, give a sigma of 0.46 mA at code 8 with every device drawn, against 0.34 mA from the threshold share (its pfet mirrors 0.18, its diode and subtract mirror 0.17, its resistor 0.02), 0.24 from the replica stack (its CS device 0.19, its CD device 0.01), 0.18 from the followers (the CS side's 0.15), 0.16 from the D2S itself, 0.11 from the core and 0.06 from the replica's dividers; the lift share and the string each give under 0.02. No group dominates: the replica current is four times the difference of two currents, so each mirror's error is doubled, and the ratio devices sit at short length for the corner tracking. With ff_cold's nominal current at 4.54 mA, 0.26 mA under the limit, the 20 samples need a sigma near 0.13 mA, about a sixteenth of the variance, so about sixteen times the area in every group (not tried: the pfet mirrors alone would then put several pF on the mirror node, whose settling the start-up row rests on). The row d2s_current_mismatch stays pending on its three attempts (trim_bias, third pass). The lift share itself adds nothing, so the wider spread seen after it came from the draws; that adding devices changes what each device draws was not checked.
 
 ## driver, second pass
 
