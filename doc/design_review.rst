@@ -80,7 +80,7 @@ and the part stands on the pending list (``signoff/pending``).
        no headroom at ss_cold.
      - high
      - A pfet current lifts the CD divider node; the replica's gate path has the same divider.
-     - Rows d2s_static_margin and d2s_lift_margin (d2s_tb, four corners), which replaced d2s_lift_headroom.
+     - Rows d2s_static_margin and d2s_lift_margin (d2s_bias, four corners), which replaced d2s_lift_headroom.
    * - S3
      - A shunt Lp-Cp at the drain and a series Ls-Cs to the load cannot make the drain swing less than the load,
        so at +6 dBm the cascode enters triode at ss_hot.

@@ -1,5 +1,11 @@
 d2s current at code 8 and the end codes, and the stack's headroom at the dc test's full-level static points:
 + operating points of trim_bias, d2s, test_tap and driver
+.include ../../cells/lo_buffer.spice
+.include ../../cells/sequencer_pins.spice
+.include ../../cells/sequencer_held.spice
+.include ../../cells/phase_modulator.spice
+.include ../../cells/limiter.spice
+.include ../../cells/upmixer.spice
 .include ../../cells/d2s.spice
 .include ../../cells/trim_bias.spice
 .include ../../cells/test_tap.spice
@@ -14,12 +20,10 @@ vground vssa 0 0
 * ammeter on the d2s
 vmeter_d2s vdda d2s_supply 0
 
-* static quadrant from the limiter's output resistance, envelope from 50 ohm
-.param quadrant0=1 env_static=0
-vlo_p lo_p_source 0 {quadrant0 * vdd}
-vlo_n lo_n_source 0 {(1 - quadrant0) * vdd}
-rlo_p lo_p_source lo_p 10
-rlo_n lo_n_source lo_n 10
+* static quadrant from the lo path, envelope from 50 ohm
+.param quadrant0=1 env_static=0 vdd_start={vdd}
+.include ../lo_path.spice
+.include ../lo_stopped.spice
 venv env_source 0 {env_static}
 renv env_source env 50
 

@@ -1,4 +1,10 @@
 trim_bias with d2s, test_tap and driver at env 0, from power-up
+.include ../../cells/lo_buffer.spice
+.include ../../cells/sequencer_pins.spice
+.include ../../cells/sequencer_held.spice
+.include ../../cells/phase_modulator.spice
+.include ../../cells/limiter.spice
+.include ../../cells/upmixer.spice
 .include ../../cells/d2s.spice
 .include ../../cells/trim_bias.spice
 .include ../../cells/test_tap.spice
@@ -17,11 +23,10 @@ vground vssa 0 0
 vmeter_d2s vdda d2s_supply 0
 vmeter_bias vdda bias_supply 0
 
-* static quadrant from the limiter's output resistance, envelope 0 from 50 ohm
-vlo_p lo_p_source 0 pwl(0 0 2n {vdd})
-vlo_n lo_n_source 0 0
-rlo_p lo_p_source lo_p 10
-rlo_n lo_n_source lo_n 10
+* static quadrant from the lo path, whose supply ramps with vdda, envelope 0 from 50 ohm
+.param quadrant0=1 vdd_start=0
+.include ../lo_path.spice
+.include ../lo_stopped.spice
 venv env_source 0 0
 renv env_source env 50
 

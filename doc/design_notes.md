@@ -164,7 +164,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 2. With the lift and CD tap changes of attempt 3 and a lift kick of w=12 or 16, a MIM on the replica's CD gate, so that it lags as the D2S's does: 19 to 25 ns at the four corners with a 16 um square, but 23 to 39 ns with 20 um and 28 to 46 ns with 24 um, since the taps then overshoot and reach their band only on that overshoot. Too fragile; not kept.
 3. Kept: the lift diode at the lift's size and current (520/1, 180 uA at tt), the CD tap's source and follower at three times their width (320 uA at tt), the lift kick at w=16 and the core kick at w=6. bias_startup reads 28.1, 22.8, 28.3 and 18.3 ns at ss_cold, tt, ss_hot and ff_cold (`signoff sim` of trim_bias_tb, and the clean-clone CI of 68c3a31), and 19.6 to 28.3 ns at the four crossings (`signoff sim` of the crossings' trim_bias_tb). The last to settle is a D2S gate at every corner but ff_cold. d2s_bias moved the static margin from 0.077 to 0.083 V at ss_cold and the lift margin from 0.125 to 0.151 V at ss_hot, and the replica loop's phase margin stays 73 to 80 degrees (`signoff sim` of d2s_bias and bias_stability).
 
-**Where the D2S current's mismatch comes from.** Sixteen mismatch draws at tt (scratch copies of the d2s_bias deck, seeds 11 to 26), each with mismatch on in one group of devices only, give a sigma of 0.46 mA at code 8 with every device drawn, against 0.34 mA from the threshold share (its pfet mirrors 0.18, its diode and subtract mirror 0.17, its resistor 0.02), 0.24 from the replica stack (its CS device 0.19, its CD device 0.01), 0.18 from the followers (the CS side's 0.15), 0.16 from the D2S itself, 0.11 from the core and 0.06 from the replica's dividers; the lift share and the string each give under 0.02. No group dominates: the replica current is four times the difference of two currents, so each mirror's error is doubled, and the ratio devices sit at short length for the corner tracking. With ff_cold's nominal current at 4.54 mA, 0.26 mA under the limit, the 20 samples need a sigma near 0.13 mA, about a sixteenth of the variance, so about sixteen times the area in every group (not tried: the pfet mirrors alone would then put several pF on the mirror node, whose settling the start-up row rests on). The row d2s_current_mismatch stays pending on its three attempts (trim_bias, third pass). The lift share itself adds nothing, so the wider spread seen after it came from the draws; that adding devices changes what each device draws was not checked.
+**Where the D2S current's mismatch comes from.** Sixteen mismatch draws at tt (scratch copies of the d2s_bias deck before the LO path replaced its ideal sources, seeds 11 to 26), each with mismatch on in one group of devices only, give a sigma of 0.46 mA at code 8 with every device drawn, against 0.34 mA from the threshold share (its pfet mirrors 0.18, its diode and subtract mirror 0.17, its resistor 0.02), 0.24 from the replica stack (its CS device 0.19, its CD device 0.01), 0.18 from the followers (the CS side's 0.15), 0.16 from the D2S itself, 0.11 from the core and 0.06 from the replica's dividers; the lift share and the string each give under 0.02. No group dominates: the replica current is four times the difference of two currents, so each mirror's error is doubled, and the ratio devices sit at short length for the corner tracking. With ff_cold's nominal current at 4.54 mA, 0.26 mA under the limit, the 20 samples need a sigma near 0.13 mA, about a sixteenth of the variance, so about sixteen times the area in every group (not tried: the pfet mirrors alone would then put several pF on the mirror node, whose settling the start-up row rests on). The row d2s_current_mismatch stays pending on its three attempts (trim_bias, third pass). The lift share itself adds nothing, so the wider spread seen after it came from the draws: adding devices changes what each device draws, as the LO path's devices did when they took the ideal sources' place in d2s_bias, where they carry none of the D2S current, moving the 20 samples from 3.02 to 5.18 mA to 2.99 to 5.23 mA.
 
 ## driver, second pass
 
@@ -246,6 +246,8 @@ Tried on scratch decks and not kept: device bypass (15% less time, 0.56 mV on rf
 **The limiter starts slower from the new operating point.** With the LO's pins at the rails at the operating point, the limiter's input is a static quadrant, its stages sit saturated to one side and their coupling capacitors re-centre once the LO runs: at ss_cold lo_n peaked at only 0.88 of vdd at 6 ns and reached its steady 0.94 by 7 ns, so limiter_output_level, read from 6 ns, missed (clean-clone CI of b99786f). Fix: limiter_tb reads from 8 ns. The RF benches read no earlier than 14 ns.
 
 **RF runs aborted at an envelope edge.** With env and the trim pins as pwl sources, abtrim's one-run RF bench aborted on "timestep too small" at the 26 ns edge at every corner, with the corners on the step cap's grid or 2 ps off it; the same deck at a 4 ps cap, or with that edge at 20 ns, ran. Fix: abtrim's RF sources are tanh steps, as the LO, with no breakpoints.
+
+**Bias benches drove the quad from ideal sources.** d2s_bias and trim_bias_tb held the quad's gates from 10 ohm sources at static levels, and d2s_tb and driver_tb ran the LO as ideal pulses into the quad, none of them through the limiter or the LO domain's package feed. Fix: benches/lo_path.spice feeds the quad from the sequencer's held pins, the LO buffer, the modulator and the limiter on the LO domain's supply through the package, with the LO pins either stopped with lo_i_p and lo_q_n high and a static baseband whose sign picks the quadrant (benches/lo_stopped.spice), or running (benches/lo.spice); trim_bias_tb ramps both supplies. At the four corners d2s_bias reads the same currents and margins to four digits and trim_bias_tb the same bias_startup within 0.01 ns (`signoff sim` before and after); the mismatch samples moved, since the added devices change the draws. d2s_tb now gives only the divider ratios and path gains at the static quadrants, as trim_curve gives A/B against the code; driver_tb gives only the driver's supply current at zero envelope (10.908 mA at tt, and 10.908 with the read 20 ns later), since abtrim and the chain give its gain and full level with their biases checked.
 
 ## chain model
 
