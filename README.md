@@ -22,14 +22,14 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 68c3a31 on 2026-12-21 (HOME empty, CI=true, exit 0): 20.3
-minutes on 8 cores that also carried scratch runs, whose whole `signoff run` of the three configurations, faults
-included, cost 132.1 minutes of one core by `tools/bench_times.py`, which the run prints at its end (112.9 for
-51f4c1d on an idle machine, whose run took 17.1 minutes). It ends SIGNOFF OPEN for trilevel_tx and the upmixer and
-SIGNOFF PASS for the phase_modulator. Since 51f4c1d trim_bias starts faster (the lift diode at the lift's size, the
+Figures from the clean-clone `.ci/run` of commit 9a348ad on 2026-12-22 (HOME empty, CI=true, exit 0): 22.2
+minutes on 8 cores, whose whole `signoff run` of the three configurations, faults included, cost 151.1 minutes of
+one core by `tools/bench_times.py`, which the run prints at its end (112.9 for 51f4c1d, whose run took 17.1 minutes
+on a faster day: the unchanged sideband bench took 68.9 minutes against 50.5). It ends SIGNOFF OPEN for trilevel_tx
+and the upmixer and SIGNOFF PASS for the phase_modulator. Since 51f4c1d trim_bias starts faster (the lift diode at the lift's size, the
 CD tap's source and follower three times wider), so bias_startup is now met; full level moved by at most
 0.04 dB, compression by 0.09 dB, A/B by at most 0.003 and dc_test_agreement by at most 0.004, and the trim rows
-more (design notes). Rows marked
+more; the bias benches now take the quad's drive from the real LO path (design notes). Rows marked
 "extracted core" ran with the drawn phase_modulator, the drawn upmixer or both from their Magic extraction (fingers
 merged) and every other block as its schematic; "schematic" rows ran on benches with neither; "model" rows are
 figures of the chain model from block runs on the extracted core; "RTL" and "sky130hd flow" rows are the
@@ -73,7 +73,7 @@ trim_monotonic, ab_trim_error, trim_code_inside and d2s_current_mismatch, each a
 | test_bias_shift | ≤ 1 | mV | 0.03115 | 0.03442 | 0.03484 | 0.039 | extracted core | met |
 | driver_gain_change | ≤ 0.15 | dB | 0.1162 | 0.0973 | 0.08291 | 0.1412 | extracted core | met |
 | d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.991 | 3.58 | 3.539 | 4.538 | extracted core | met |
-| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.409 | 3.091 | 3.022 | 5.178 | extracted core | pending |
+| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.401 | 3.039 | 2.992 | 5.228 | extracted core | pending |
 | trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
 | trim_span | ≥ 0.12 |  | 0.01418 | 0.01582 | 0.02473 | 0.003066 | extracted core | pending |
 | trim_step | ≤ 0.012 |  | 0.003844 | 0.005892 | 0.008919 | 0.0005909 | extracted core | met |
@@ -86,7 +86,7 @@ trim_monotonic, ab_trim_error, trim_code_inside and d2s_current_mismatch, each a
 | limiter_swing | ≥ 0.9 |  | 1.019 | 0.9966 | 0.9664 | 1.021 | extracted core | met |
 | limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9409 | 0.9654 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 22.8 | 28.06 | 28.29 | 18.26 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 22.8 | 28.06 | 28.29 | 18.27 | extracted core | met |
 | bias_stability | ≥ 45 | deg | 77.74 | 73.1 | 79.64 | 74.02 | extracted core | met |
 | bias_reference_loop | ≤ -3 | dB | -4.011 | -4.371 | -3.948 | -4.14 | extracted core | met |
 | driver_reference_loop | ≤ -3 | dB | -3.202 | -3.663 | -3.25 | -3.249 | extracted core | met |

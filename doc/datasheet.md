@@ -156,8 +156,8 @@ benches still pulse lo_i_p every 2 ns, since the sequencer's model in ngspice ha
 
 ## Results
 
-Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 68c3a31 on
-2026-12-21. "Extracted core" marks rows whose benches ran the drawn phase_modulator, the drawn upmixer or both from
+Figures from the whole `signoff run signoff/trilevel_tx.toml` in the clean-clone `.ci/run` of commit 9a348ad on
+2026-12-22. "Extracted core" marks rows whose benches ran the drawn phase_modulator, the drawn upmixer or both from
 their Magic extraction, with each device's fingers merged, and every other block as its schematic; "schematic" marks
 benches with neither; "model" marks figures of the chain model, whose block runs used the extracted core; "RTL" and
 "sky130hd flow" mark the sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's
@@ -198,7 +198,7 @@ chain bench and the DC test run its logic in co-simulation, and the chain shows 
 | test_bias_shift | ≤ 1 | mV | 0.03115 | 0.03442 | 0.03484 | 0.039 | extracted core | met |
 | driver_gain_change | ≤ 0.15 | dB | 0.1162 | 0.0973 | 0.08291 | 0.1412 | extracted core | met |
 | d2s_current | ≥ 3.2 ≤ 4.8 | mA | 3.991 | 3.58 | 3.539 | 4.538 | extracted core | met |
-| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.409 | 3.091 | 3.022 | 5.178 | extracted core | pending |
+| d2s_current_mismatch | ≥ 3.2 ≤ 4.8 | mA | 3.401 | 3.039 | 2.992 | 5.228 | extracted core | pending |
 | trim_code_inside | ≥ 1 ≤ 14 |  | 0 | 0 | 0 | 15 | extracted core | pending |
 | trim_span | ≥ 0.12 |  | 0.01418 | 0.01582 | 0.02473 | 0.003066 | extracted core | pending |
 | trim_step | ≤ 0.012 |  | 0.003844 | 0.005892 | 0.008919 | 0.0005909 | extracted core | met |
@@ -211,7 +211,7 @@ chain bench and the DC test run its logic in co-simulation, and the chain shows 
 | limiter_swing | ≥ 0.9 |  | 1.019 | 0.9966 | 0.9664 | 1.021 | extracted core | met |
 | limiter_output_level | ≥ 0.9 |  | 1.015 | 0.9409 | 0.9654 | 1.023 | extracted core | met |
 | limiter_cycles | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_startup | ≤ 30 | ns | 22.8 | 28.06 | 28.29 | 18.26 | extracted core | met |
+| bias_startup | ≤ 30 | ns | 22.8 | 28.06 | 28.29 | 18.27 | extracted core | met |
 | bias_stability | ≥ 45 | deg | 77.74 | 73.1 | 79.64 | 74.02 | extracted core | met |
 | bias_reference_loop | ≤ -3 | dB | -4.011 | -4.371 | -3.948 | -4.14 | extracted core | met |
 | driver_reference_loop | ≤ -3 | dB | -3.202 | -3.663 | -3.25 | -3.249 | extracted core | met |
@@ -236,7 +236,7 @@ Output against a 2.6 GHz tone at the D2S input at ss_hot (compression bench, cle
 
 The supply currents at tt, from the same run's chain bench (the stream and the rotating phase running, averaged from
 the stream's first symbol) and block benches at code 8; driver_tb, which CI does not run, ran with `signoff sim` at
-tt on commit 51f4c1d, and the driver has not changed since:
+tt on commit 9a348ad:
 
 | Domain or block | Current at tt | Bench |
 |---|---|---|
@@ -310,7 +310,7 @@ The carrier's phase error against the baseband phase from the block run at tt (m
 ## Crossings
 
 The crossings of the specification's ranges that the locked corners leave out ran once outside CI
-(`make crossings`, signoff run of benches/crossings.toml on 68c3a31), each block on its
+(`make crossings`, signoff run of benches/crossings.toml on 9a348ad), each block on its
 shortest bench: ss at -40 C and 1.98 V with res and cap high (ss_cold_high), ff at 125 C and 1.62 V with res and cap
 low (ff_hot_low), ss at -40 C and 1.62 V with res and cap low (ss_passives_low), and ff at -40 C and 1.98 V with res
 and cap high (ff_passives_high).
@@ -324,7 +324,7 @@ and cap high (ff_passives_high).
 | pm_switch_resistance | ≤ 300 ohm | 101.5 | 258.2 | 236.9 | 75.45 |
 | env_switch_resistance | ≤ 10 ohm | 6.777 | 16.39 | 13.82 | 5.064 |
 | d2s_current | 3.2 to 4.8 mA | 3.817 | 4.176 | 5.141 | 3.136 |
-| bias_startup | ≤ 30 ns | 25.94 | 20.55 | 19.59 | 28.26 |
+| bias_startup | ≤ 30 ns | 25.94 | 20.55 | 19.57 | 28.25 |
 | driver_reference_loop | ≤ -3 dB | -3.633 | -3.471 | -3.440 | -3.879 |
 | compression | ≥ 3 dBm | 5.432 | 6.263 | 5.617 | 5.766 |
 
@@ -336,35 +336,36 @@ mismatch samples run only at the four locked corners.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 51f4c1d, with HOME empty, took 17.1 minutes on 8 idle cores (20.7 for 2fcaf07).
-Its whole `signoff run` of the three configurations, faults included, cost 112.9 minutes of one core, counted run by
-run from the run folders by `python3 tools/bench_times.py`, which the CI prints at its end. The run of 68c3a31,
-which runs the same benches, took 20.3 minutes and counted 132.1 minutes of one core on 8 cores that also carried
-scratch runs. The table is the idle run of 51f4c1d:
+The clean-clone `.ci/run` of commit 9a348ad, with HOME empty, took 22.2 minutes on 8 cores (17.1 for 51f4c1d and
+20.7 for 2fcaf07). Its whole `signoff run` of the three configurations, faults included, cost 151.1 minutes of one
+core, counted run by run from the run folders by `python3 tools/bench_times.py`, which the CI prints at its end:
 
 | Configuration | Part | Bench | Runs | Minutes of one core |
 |---|---|---|---|---|
-| trilevel_tx | spec | sideband | 20 | 50.5 |
-| trilevel_tx | spec | abtrim | 4 | 20.7 |
-| trilevel_tx | spec | chain | 4 | 6.8 |
-| trilevel_tx | spec | leakage | 20 | 6.2 |
-| trilevel_tx | spec | lo_buffer_tb | 20 | 4.6 |
-| trilevel_tx | spec | model | 4 | 4.3 |
-| trilevel_tx | spec | settling | 4 | 4.3 |
-| trilevel_tx | fault heavy_phase_wire | model | 4 | 3.5 |
-| trilevel_tx | spec | sequencer_flow | 1 | 2.4 |
-| trilevel_tx | spec | startup | 4 | 2.2 |
-| trilevel_tx | spec | lo_buffer_test_tb | 4 | 2.1 |
-| trilevel_tx | fault narrow_gate_feed | settling | 1 | 1.0 |
-| trilevel_tx | spec | the nine others | 50 | 3.5 |
-| trilevel_tx | faults swapped_trim_bits and swapped_gray_steps | d2s_bias, sequencer_tb | 5 | 0.1 |
-| trilevel_tx | cells and faults | the core's extraction and LVS, the faults' patches | 25 | 0.0 |
+| trilevel_tx | spec | sideband | 20 | 68.9 |
+| trilevel_tx | spec | abtrim | 4 | 27.5 |
+| trilevel_tx | spec | chain | 4 | 8.6 |
+| trilevel_tx | spec | leakage | 20 | 7.6 |
+| trilevel_tx | spec | model | 4 | 6.1 |
+| trilevel_tx | spec | lo_buffer_tb | 20 | 5.6 |
+| trilevel_tx | spec | settling | 4 | 5.4 |
+| trilevel_tx | fault heavy_phase_wire | model | 4 | 3.8 |
+| trilevel_tx | spec | sequencer_flow | 1 | 2.9 |
+| trilevel_tx | spec | startup | 4 | 2.8 |
+| trilevel_tx | spec | d2s_bias | 24 | 2.7 |
+| trilevel_tx | spec | lo_buffer_test_tb | 4 | 2.3 |
+| trilevel_tx | spec | trim_bias_tb | 4 | 2.1 |
+| trilevel_tx | fault narrow_gate_feed | settling | 1 | 1.1 |
+| trilevel_tx | spec | the seven others | 22 | 2.5 |
+| trilevel_tx | faults swapped_trim_bits and swapped_gray_steps | d2s_bias, sequencer_tb | 5 | 0.4 |
+| trilevel_tx | cells and faults | the core's extraction and LVS, the faults' patches | 28 | 0.0 |
 | phase_modulator and upmixer | all | DRC, LVS, extraction, one row each, one fault | 19 | 0.5 |
-| all | | | 189 | 112.9 |
+| all | | | 192 | 151.1 |
 
 Each run counts as one core for its wall time, with eight runs sharing the machine, so a run's minutes are longer
 than the same run alone, and the minutes depend on the machine's load. The sideband bench's twenty runs
 take about half: each is the 124 ns chain run and the model's 54 ns block run at the same corner and sample. The
 longest single run is abtrim's DC test, which runs the sequencer's logic in co-simulation and holds each level
-12 ns. The run of 2fcaf07 cost 139.3 minutes of one core; this one waits longer on the biases in abtrim, leakage and
-settling and runs settling at four corners, but the whole run cost less on that day's machine.
+12 ns. The run of 51f4c1d cost 112.9 minutes of one core with the same benches but for the LO path that d2s_bias and
+trim_bias_tb now run (1.2 and 0.8 minutes there against 2.7 and 2.1 here); its sideband bench, unchanged since, took
+50.5 minutes against 68.9 here, so most of the difference is the machine's speed on the day.
