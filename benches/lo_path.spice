@@ -1,5 +1,4 @@
-* lo domain through the package, ramped in 2 ns from vdd_start; the lo pins and baseband come from lo.spice and
-* baseband.spice or from lo_stopped.spice
+* lo domain through the package, ramped in 2 ns from vdd_start
 vsupply_lo supply_lo 0 pwl(0 {vdd_start} 2n {vdd})
 rfeed_lo supply_lo feed_lo 0.5
 lfeed_lo feed_lo vdd 1n

@@ -1,5 +1,5 @@
 d2s current at code 8 and the end codes, and the stack's headroom at the dc test's full-level static points:
-+ operating points of trim_bias, d2s, test_tap and driver
++ operating points of trim_bias, d2s, test_tap and driver, the quad held by the lo path
 .include ../../cells/lo_buffer.spice
 .include ../../cells/sequencer_pins.spice
 .include ../../cells/sequencer_held.spice

@@ -24,11 +24,12 @@ small sequencer, lets a production tester trim the envelope level ratio A/B with
 
 Figures from the clean-clone `.ci/run` of commit 9a348ad on 2026-12-22 (HOME empty, CI=true, exit 0): 22.2
 minutes on 8 cores, whose whole `signoff run` of the three configurations, faults included, cost 151.1 minutes of
-one core by `tools/bench_times.py`, which the run prints at its end (112.9 for 51f4c1d, whose run took 17.1 minutes
-on a faster day: the unchanged sideband bench took 68.9 minutes against 50.5). It ends SIGNOFF OPEN for trilevel_tx
-and the upmixer and SIGNOFF PASS for the phase_modulator. Since 51f4c1d trim_bias starts faster (the lift diode at the lift's size, the
-CD tap's source and follower three times wider), so bias_startup is now met; full level moved by at most
-0.04 dB, compression by 0.09 dB, A/B by at most 0.003 and dc_test_agreement by at most 0.004, and the trim rows
+one core by `tools/bench_times.py`, which the run prints at its end. The machine's speed varied that day: the run
+of b48bc5a, which changed no bench and gave the same figures, took 19.3 minutes and 127.6 minutes of one core, its
+sideband bench 53.1 minutes against 68.9 (112.9 minutes for 51f4c1d, in 17.1). It ends SIGNOFF OPEN for trilevel_tx
+and the upmixer and SIGNOFF PASS for the phase_modulator. Since 51f4c1d trim_bias starts faster (the lift diode at
+the lift's size, the CD tap's source and follower three times wider), so bias_startup is now met; full level moved
+by at most 0.04 dB, compression by 0.09 dB, A/B by at most 0.003 and dc_test_agreement by at most 0.004, and the trim rows
 more; the bias benches now take the quad's drive from the real LO path (design notes). Rows marked
 "extracted core" ran with the drawn phase_modulator, the drawn upmixer or both from their Magic extraction (fingers
 merged) and every other block as its schematic; "schematic" rows ran on benches with neither; "model" rows are

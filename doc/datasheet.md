@@ -368,4 +368,6 @@ take about half: each is the 124 ns chain run and the model's 54 ns block run at
 longest single run is abtrim's DC test, which runs the sequencer's logic in co-simulation and holds each level
 12 ns. The run of 51f4c1d cost 112.9 minutes of one core with the same benches but for the LO path that d2s_bias and
 trim_bias_tb now run (1.2 and 0.8 minutes there against 2.7 and 2.1 here); its sideband bench, unchanged since, took
-50.5 minutes against 68.9 here, so most of the difference is the machine's speed on the day.
+50.5 minutes against 68.9 here. The run of b48bc5a, which changed no bench and gave the same figures, took
+19.3 minutes and 127.6 minutes of one core, its sideband bench 53.1, so most of the difference is the machine's
+speed on the day.
