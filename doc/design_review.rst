@@ -420,6 +420,6 @@ the run or row that covers it:
    * - J5
      - Power at tt depends on the level and the code.
      - medium
-     - The power row is read on the chain bench, whose three-level stream runs at code 8; the other codes are
-       not run for power.
+     - Read on the chain bench's stream, mean level 0.275 V, at code 8; an envelope held at full level draws over
+       70 mW (datasheet, Power).
      - Row power.

@@ -35,13 +35,16 @@ more; the bias benches now take the quad's drive from the real LO path (design n
 merged) and every other block as its schematic; "schematic" rows ran on benches with neither; "model" rows are
 figures of the chain model from block runs on the extracted core; "RTL" and "sky130hd flow" rows are the
 sequencer's Icarus bench and its stock-flow run. Each cell is the worst over that corner's five fixed-seed mismatch
-samples where the row has them. Every RF-mode figure is read once the RF biases (tap_cs, tap_cd, lift_bias, the D2S's
-CD gate and the driver's bias_out) move less than stated limits (trilevel_tx/bias.py), and a bench whose biases still
-move fails. Benches that never raise test_en hold the sequencer's pins at its reset levels; the chain bench and the
-DC test run its logic in co-simulation, and the chain shows the outputs at those levels (sequencer_static). Rows
-marked pending stand in `signoff/pending` with their figures and reasons: env_switch_resistance, trim_span,
-trim_monotonic, ab_trim_error, trim_code_inside and d2s_current_mismatch, each after three recorded attempts
-(design notes).
+samples where the row has them. The power row is the chain bench's draw at code 8, averaged from the first symbol
+over its seeded 30-symbol stream (mean level 0.275 V, just above the mid level) with the phase rotating at 10 MHz.
+The draw rises with the envelope's mean level, so an envelope held at full level draws more than 70 mW at tt at code
+8 and fails the power figure in that condition (datasheet, Power). Every RF-mode figure is read once the RF biases
+(tap_cs, tap_cd, lift_bias, the D2S's CD gate and the driver's bias_out) move less than stated limits
+(trilevel_tx/bias.py), and a bench whose biases still move fails. Benches that never raise test_en hold the
+sequencer's pins at its reset levels; the chain bench and the DC test run its logic in co-simulation, and the chain
+shows the outputs at those levels (sequencer_static). Rows marked pending stand in `signoff/pending` with their
+figures and reasons: env_switch_resistance, trim_span, trim_monotonic, ab_trim_error, trim_code_inside and
+d2s_current_mismatch, each after three recorded attempts (design notes).
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|

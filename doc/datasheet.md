@@ -34,10 +34,11 @@ sixteen-tap string hung on a replica of the common-source device. Its biases and
 | sequencer | SystemVerilog, clock-gated step counter, sky130_fd_sc_hd | vdd |
 
 The LO buffer's interlock NAND pulls its x node low only while the partner's x is high, so the high states of a
-complementary pair of phases exclude each other in RF mode, in test mode and when the tester stops the LO with both
-pins of a pair high. The NAND drives only its partner and a 1 um inverter, which keeps its own delay, and so the gap,
-short: 20 to 27 ps at ss_cold and 1.9 to 5 ps at ff_cold over five mismatch samples with the LO's duty 1% off
-50% (row lo_gap).
+complementary pair of phases exclude each other in RF mode and in test mode. When the LO is stopped with both pins
+of a pair high this fails: releasing the force leaves the interlock undecided, and the case stands in the pending
+list (lo_symmetric_release). The NAND drives only its partner and a 1 um inverter, which keeps its own delay, and so
+the gap, short: 20 to 27 ps at ss_cold and 1.9 to 5 ps at ff_cold over five mismatch samples with the LO's duty 1%
+off 50% (row lo_gap).
 
 The switch core (phase_modulator and upmixer) is drawn by layout/switch_core.py and checked by Magic, netgen and
 KLayout. The whole chain simulates its Magic extraction, with each device's fingers merged into one instance by
@@ -108,11 +109,17 @@ force_n changes on the falling edge of lo_i_p that follows its step, and run and
 may come at most every 8 ns, with lo_i_p high for at least 4 ns, which is the clock that the sequencer's timing is
 closed at (Sequencer logic, below). The tester procedure is:
 
-1. Stop the LO, set φ = 45 degrees and raise test_en.
+1. Stop the LO so that no pair has both pins high, with each pair's pins at opposite levels or both low, set
+   φ = 45 degrees and raise test_en. The project's DC test stops the LO with lo_i_p and lo_q_n high and lo_i_n and
+   lo_q_p low, and holds lo_i_p low between its pulses.
 2. Pulse lo_i_p three times to reach quadrant 0.
 3. At each trim code, read test_out at env = 0, 0.25 and 0.5 V, each at least 12 ns after the level is applied. The
    D2S's CS divider settles with a pole near 4 ns, and a reading taken 4 ns after the step reads A/B_dc about 0.017
-   low at ss_hot.
+   low at ss_hot. The 12 ns holds only for a meter of negligible capacitance, as the project's DC test loads test_out
+   with 10 Mohm alone. test_out is the D2S output through the tap's transmission gate, whose on-resistance charges
+   the meter's capacitance, so with a meter that has capacitance read test_out only once it has settled, several
+   time constants of that on-resistance with the meter's capacitance after the level. Readings taken 12 ns after a
+   level with a 10 pF meter fail the agreement of the DC test's A/B with RF A/B.
 4. Pulse lo_i_p four times to reach quadrant 2 and read the same points.
 5. Form D(e) = V(test_out, quadrant 0, e) - V(test_out, quadrant 2, e) and A/B_dc = (D(0.5) - D(0.25)) / (D(0.25) - D(0)) for each code, and keep the code whose A/B_dc lies nearest 1.
 6. Pulse lo_i_p five times to return to RF mode, then lower test_en.
@@ -251,7 +258,11 @@ tt on commit 9a348ad:
 The D2S's stack current rises with the envelope's common mode, which both quad outputs carry: from 4.1 mA at zero
 to 7.0 mA at mid level and 11.4 mA at full level at tt in a scratch deck of the quad, D2S and driver (first lift
 pfet), so the RF domain draws about 4 mA more in the chain than its blocks at rest. The chain draws 66.4 mW at tt
-against 70 mW, at code 8; the trim codes span 3.0 to 5.0 mA of D2S current at tt (d2s_bias), about 3.6 mW.
+against 70 mW at code 8, averaged from the first symbol over the chain bench's seeded 30-symbol stream (codes
+022222122120011000010111112221, mean level 0.275 V, just above the mid level) with the phase rotating at 10 MHz.
+The draw rises with the envelope's mean level, so an envelope held at full level draws more than 70 mW at tt at
+code 8 and fails the power figure in that condition. The trim codes span 3.0 to 5.0 mA of D2S current at tt
+(d2s_bias), about 3.6 mW.
 
 The quad's switches are 140 um, about half of what the plan's 10 ohm rule asks, because the quad's gates set most
 of the limiter's current. The env-side switch reads 17.6 ohm at ss_hot, and the row env_switch_resistance stands
